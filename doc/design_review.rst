@@ -1,0 +1,118 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  findings on the varsar10 plan and their cover
+.. ----------------------------------------------------------------------------
+
+=======================
+varsar10 design review
+=======================
+
+1. Scope
+========
+
+The plan of the converter was read by reviewers who had no part in it and
+received only the requirements and the plan. Each finding below is a concrete
+failing case worked by hand. The plan was fixed before design work started,
+and no requirement was eased. A second reading of the plan added findings C1
+and C2. "Covered by" names the bench or run that exercises the fix, or says
+that the covering part is not built yet.
+
+2. Findings
+===========
+
+The table lists every finding with its severity, the fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With SMP high under reset the bootstrap capacitor never charges, so
+       the first code after reset is off by up to 0.7 V and the sine record
+       falls to about 17 dB SNDR.
+     - serious
+     - Under reset SMP and CCLK are low and the drivers hold the tracking
+       state. The logic enters at cycle 15, so the first frame tracks for
+       5.5 cycles. Every whole-converter bench discards its first frame and
+       fails unless it finds exactly the expected number of codes.
+     - sine, levels, offset and power benches (code count in
+       ``scripts/codecheck.py``), logic reset tests in ``tests/logic``
+   * - R2
+     - The model had no top-plate gain, which moves the codes at the ends of
+       the range by 3 to 4 LSB against the 1 LSB agreement row.
+     - serious
+     - Weights and gain are taken from group steps on the loaded top plate
+       at each corner.
+     - not built yet: the model and the model_agreement row are pending
+   * - R3
+     - At cap bcs the array is 2.14 pF, and 30 fF of strap coupling puts full
+       scale below the -0.5 dBFS peak.
+     - serious
+     - Top-plate load outside the units is budgeted at 110 fF, and the array
+       is drawn as two mirrored halves with a grounded line between the
+       straps.
+     - settling bench prints the loaded full scale (fullscale_v) at every
+       corner; the drawn array is not built yet
+   * - R4
+     - Drivers sized at ss_cold leave 0.6 to 1.4 LSB at the second decision
+       at ss, 1.08 V, 85 C.
+     - serious
+     - Drivers sized for tau at most 2 ns at ss, 1.08 V, 85 C, with a short
+       settling bench at -40 C and 85 C at every corner.
+     - settling bench, project row settling_error
+   * - R5
+     - CI does not close in 30 minutes with 21 s a frame.
+     - serious
+     - Every bench has a CPU budget and the first landing times one frame.
+     - frame time in the README, CI wall time of each landing
+   * - R6
+     - In LP mode SMP fell on the edge that raises CCLK.
+     - minor
+     - One timing rule for both modes: SMP falls at the falling edge of
+       cycle 4.
+     - logic bench in ``tests/logic`` (both modes)
+   * - R7
+     - DVALID pulsed only when DOUT changed.
+     - minor
+     - DVALID pulses once every frame.
+     - logic bench in ``tests/logic``, code count of every converter bench
+   * - R8
+     - A rule of 1.32 V across any two terminals cannot hold in a
+       bootstrapped switch.
+     - minor
+     - \|VGS\| and \|VGD\| at most VDDA, VDS within 1.65 V, gate to bulk
+       excluded under inversion.
+     - sampler bench, stress_margin_v
+   * - R9
+     - The DAC energy left out the return of the top plates to 0.5 V.
+     - minor
+     - The count is 407 Cu Vref\ :sup:`2` a conversion.
+     - power bench, VREF share printed
+   * - R10
+     - Cross dummies were held not to cancel hold leakage near the rails.
+     - minor
+     - None, the dummy shares the lower terminal of the opposite switch.
+       Droop is measured.
+     - sampler bench, droop_lsb at every corner
+   * - C1
+     - Top-plate load shrinks every DAC step but not the sampled input, so
+       full scale is Vref Cd/(Cd + Cp), about 0.95 V at the budget, and
+       inputs above it saturate.
+     - serious
+     - Ten units of MB per side (MG) track their own input on the bottom
+       plate and return to VSS after the sampler opens. The sampled input
+       then sees the same attenuation as the DAC steps when MG matches the
+       load. The sixteen levels span -0.99 V to +0.99 V.
+     - settling bench, project row settling_fullscale; levels bench
+   * - C2
+     - The decision is read on the edge that resets the comparator, so a
+       clock tree later than the CCLK path reads 0 and 0.
+     - serious
+     - An SR latch of two kit NOR2 cells holds the decision from the
+       evaluation to the next one.
+     - every converter bench; the flow constraint from CCLK to OUTP and OUTN
+       is not built yet
