@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all venv tables cdac converter test pytest signoff clean
 
-all: venv cdac cosim
+all: venv tables cdac cosim
 
 include mk/logic.mk
 
@@ -32,6 +32,7 @@ cdac: venv
 # ---- whole converter at typical ------------------------------------------
 converter: all
 	signoff sim signoff/varsar10.toml sine --corner tt
+	@grep -h '^codes:' build/signoff/varsar10.sim.sine/spec/sine/tt/post.log
 
 # ---- tests and sign-off --------------------------------------------------
 pytest: all

@@ -7,6 +7,10 @@
 * latch of kit NOR2 cells, which holds it until the next evaluation.
 .include spice/sar_core.spice
 
+* A near-metastable decision stopped one mismatch sample with "timestep too
+* small". A smaller gmin and a 0.25 ns step limit carried it through.
+.option gmin=1e-15
+
 * ---- supplies -------------------------------------------------------------------
 VDDA  vdda_src 0 {vdd}
 RDDA  vdda_src vdda 1

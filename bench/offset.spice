@@ -12,7 +12,7 @@ VINN vinn_src 0 0.5
 
 .control
 save v(outp)
-tran 0.5n 1.375u
+tran 0.5n 1.375u 0 0.25n
 eprvcd dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 > codes.vcd
 .endc
 .end

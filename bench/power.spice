@@ -14,7 +14,7 @@ VINN vinn_src 0 sin(0.5 {-apk} {fin} 0 0 0)
 
 .control
 save v(a_dvalid) i(vdda) i(vref) v(vdda) v(vref)
-tran 0.5n 4.875u
+tran 0.5n 4.875u 0 0.25n
 eprvcd dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 > codes.vcd
 
 * window from the first code to the ninth: eight whole frames

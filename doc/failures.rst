@@ -42,3 +42,212 @@ Fix
    Source of the enable PMOS to VREF. The settling bench then gave 1.035 V
    with 23 units, so the top-plate load outside the units is about 29 fF,
    and MG was set to 6 units (1.001 V at tt).
+
+3. Comparator decisions followed the previous decision
+======================================================
+
+Seen
+   In the first comparator draft, the 0.625 V case with INP above INN gave
+   OUTN, then OUTP, then OUTN at tt (comparator bench).
+
+Cause
+   DP and DN fell in about 0.5 ns, so the first stage had almost no gain,
+   and the latch nodes drove the SR latch directly and saw its
+   state-dependent load.
+
+Fix
+   MIM integrating capacitors with a long first-stage tail, and output
+   buffers between the latch and the SR latch. Either one alone cured the
+   case at tt, and both were kept.
+
+4. Comparator energy over budget
+================================
+
+Seen
+   263 fJ a decision at tt and 316 fJ at ff_hot against 250 fJ (comparator
+   bench). Slowing the first stage made it worse (623 fJ at ff_hot).
+
+Cause
+   Until DP and DN fall, the latch tail conducts through the reset devices
+   to VSS.
+
+Fix
+   A 0.3/1 um latch tail. The bench now gives 165 fJ at tt and 210 fJ at
+   ff_hot.
+
+5. Noise bench stopped in the operating point
+=============================================
+
+Seen
+   The .noise bench stopped with "timestep too small" on node vdda while the
+   first-stage drains were held by 1 H inductors.
+
+Cause
+   Not found. The 1 H inductors gave the solver trouble.
+
+Fix
+   1 mH inductors. Output noise and gain see the same drain impedance, so the
+   input-referred figure does not depend on the value. ``.noise`` also saved
+   no data after a ``save`` list, so the deck saves all nodes.
+
+6. Boost capacitor pulled below VSS at track start
+==================================================
+
+Seen
+   At ff_hot the bottom plate of the boost capacitor went to -0.28 V and
+   node Z to -0.26 V, which put 1.59 V across XMZK (sampler bench).
+
+Cause
+   The bottom plate was released just as the gate began to charge, so the
+   floating capacitor supplied the gate charge and sank.
+
+Fix
+   A separate bottom-plate clock that falls about 0.5 ns late, XMCN widened
+   to 4 um and XMT cut to 0.5 um. The dip is now about 20 mV.
+
+7. Main switch VGD of 1.44 V at track start
+===========================================
+
+Seen
+   At tt with the real DAC, the gate reached VIN + 0.93 VDDA within 1 ns while
+   the top plate still held the previous sample.
+
+Cause
+   The top plate settles with a time constant of a few ns, set by the 100 ohm
+   source, the switch and the DAC drivers.
+
+Fix
+   XMB made long (0.15/4 um), so the gate rises in about 12 ns, no faster
+   than the top plate.
+
+8. Gate pull-down cascode over 1.65 V at hold start
+===================================================
+
+Seen
+   |VDS| of XMGP reached 1.70 V at hold start (sampler bench).
+
+Cause
+   Node NG collapsed under XMGN while the gate was still high, because the
+   gate was still pulling the boost capacitor along through XMT.
+
+Fix
+   XMGP at 3 um against XMGN at 1 um. The worst is now 1.57 V at ss_cold.
+
+9. Race between gate and bottom plate at hold start
+===================================================
+
+Seen
+   The bottom plate falling first put 1.36 V on XMB (tt). Lagging, it put
+   1.22 V on XMCP (ss_cold, VDDA 1.08 V).
+
+Cause
+   Both must fall together, or one of the two devices sees more than VDDA.
+
+Fix
+   The pull-up of the bottom-plate clock set to 2 um, so that both fall
+   together at every corner.
+
+10. Droop of 0.31 LSB at ff_hot
+===============================
+
+Seen
+   0.31 LSB over ten bit cycles with a 4 um main switch, on a scratch deck
+   with a 2.375 pF load a side.
+
+Cause
+   Subthreshold leakage at the input extremes. The cross dummies cancel it
+   only while the two top plates are close, and here they stay up to 0.94 V
+   apart.
+
+Fix
+   Main switch and dummies cut to 2 um. The sampler bench gives 0.22 LSB at
+   ff_hot with the real cells.
+
+11. SMP overshoot against the stress rule
+=========================================
+
+Seen
+   The kit buffer sg13g2_buf_4 that drives SMP on VDDA overshoots VDDA by 42
+   to 61 mV for about 30 ps at each edge, so the literal stress figure reads
+   -0.04 to -0.06 V although no node of the sampler exceeds the rail that
+   the kit buffer itself makes.
+
+Cause
+   Capacitive feedthrough in the kit buffer's output stage.
+
+Fix
+   None in the circuit. The stress_margin_v figure takes the larger of VDDA
+   and the SMP peak of the kit buffer as the gate ceiling, and leaves out
+   gate pairs whose two nodes are both plain VDDA logic. VDS is held to
+   1.65 V with no allowance. The row's description says so.
+
+12. d_cosim output vector over 32 bits read wrongly
+===================================================
+
+Seen
+   With a 34-bit output vector, bit 31 read 1 while the logic drove 0.
+
+Cause
+   The shim that ``ngspice vlnggen`` writes tests output bits with a 32-bit
+   integer shift.
+
+Fix
+   Two output vectors of at most 32 bits. The build checks the port order
+   that Verilator generated against the order the decks assume.
+
+13. vlnggen named the library ".so"
+===================================
+
+Seen
+   The build left a file named ``.so`` and exited 0 even when it failed.
+
+Cause
+   vlnggen names the library after the first source ending in ``.v``.
+
+Fix
+   The make rule renames the file and judges the build by the files that it
+   leaves.
+
+14. Logic bench missed a one-flop LP synchroniser
+=================================================
+
+Seen
+   A planted LP bug (frame-length flop loaded every cycle) passed the logic
+   bench.
+
+Cause
+   That flop was read only in cycle 15, so it was a redundant third stage.
+
+Fix
+   The flop was removed, and the bench now changes LP at cycles 13 and 14,
+   the edge of the rule. The one-flop version is caught.
+
+15. Reset test hung on a design stuck in reset
+==============================================
+
+Seen
+   A planted stuck-reset bug made the Icarus reset test run without end.
+
+Cause
+   The test waited on SMP with no limit.
+
+Fix
+   A limit of 100 us of simulated time, after which the test ends without a
+   figure and so fails.
+
+16. Converter run stopped near a metastable decision
+====================================================
+
+Seen
+   Mismatch sample 5 of the offset bench stopped at 1.095 us with "timestep
+   too small", in the last bit cycles of a zero-input conversion, where the
+   comparator input is close to zero. The nine other samples converted.
+
+Cause
+   The regeneration of a near-metastable latch with the default gmin of
+   1e-12 S and a 0.5 ns step limit. The exact mechanism was not found.
+
+Fix
+   Every whole-converter deck runs with ``gmin=1e-15`` and a 0.25 ns step
+   limit. Sample 5 then converts to code 517 (10.7 mV), and samples 1 and
+   10 give the same codes within one LSB, at about 10% more CPU time.
