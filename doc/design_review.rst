@@ -13,7 +13,7 @@ The plan of the converter was read by reviewers who had no part in it and
 received only the requirements and the plan. Each finding below is a concrete
 failing case worked by hand. The plan was fixed before design work started,
 and no requirement was eased. A second reading of the plan added findings C1
-and C2. "Covered by" names the bench or run that exercises the fix, or says
+and C2, and building the logic found C3. "Covered by" names the bench or run that exercises the fix, or says
 that the covering part is not built yet.
 
 2. Findings
@@ -114,5 +114,12 @@ The table lists every finding with its severity, the fix and its cover.
      - serious
      - An SR latch of two kit NOR2 cells holds the decision from the
        evaluation to the next one.
-     - every converter bench; the flow constraint from CCLK to OUTP and OUTN
-       is not built yet
+     - comparator bench, project row decision_held; every converter bench.
+       The flow constraint from CCLK to OUTP and OUTN is not built yet
+   * - C3
+     - The plan gives 150.5 cycles of tracking in LP mode, while its own
+       rules (SMP up at cycle 15, down at the falling edge of cycle 4, 160
+       cycles a frame) give 149.5.
+     - minor
+     - The logic follows the rules, and the README states 149.5 cycles.
+     - logic bench in ``tests/logic`` (LP frames)

@@ -2,13 +2,7 @@
 # ------------------------------------------------------------------------------
 # codecheck.py  code stream reader, FFT and code check
 # ------------------------------------------------------------------------------
-"""Codes of the whole converter: read, check, and measure them.
-
-Subcommands, each run after a whole-converter deck in its run folder:
-  sine    SNDR of a coherent sine and the check that the codes reconstruct it
-  levels  worst distance of DC-level codes from their best-fit line
-  offset  input-referred offset from the code at zero input
-"""
+"""Reads the codes of a whole-converter run and measures them."""
 
 import argparse
 import math

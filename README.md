@@ -19,7 +19,7 @@ holds each decision from its evaluation to the next one.
  VINN ──┘                                            TOPN ──┘    (double tail)       │
                                                                                       │
          sar_cdac  2 x 512 units, bottom plates BP/BN<9:0>, MG                     SR latch
-         sar_drivers  22 inverters on VREF ◄── DP/DN<9:0>                             │
+         sar_drivers  20 inverters, 2 tristates on VREF ◄── DP/DN<9:0>                │
                                                    ▲                                  │
  CLK RST_N LP ─────────────────────────────► sar_logic ◄────────────────────────────────┘
                                                    └──► SMP, CCLK, DOUT<9:0>, DVALID
@@ -60,38 +60,59 @@ The macro has the following pins.
 | DOUT<9:0>  | output    | offset binary, 512 just above zero differential input        |
 | DVALID     | output    | high for one cycle when DOUT is updated, once every frame    |
 
-## 3. Results
+## 3. Frame timing
 
-Every figure below comes from one `signoff run signoff/varsar10.toml` of this tree at 23:08 on
-2026-12-22 (commit 9f666bc), on the schematic of every block. No layout is drawn yet, so no figure
+A frame starts at the rising CLK edge of cycle 15 and lasts 16 cycles (500 ns), or 160 cycles
+(5 us) with LP high. The table gives the events of one frame.
+
+| Event                       | Time                                          |
+|-----------------------------|-----------------------------------------------|
+| SMP rises, drivers reset    | rising edge of cycle 15                       |
+| SMP falls (sampling)        | falling edge of cycle 4                       |
+| CCLK high (evaluation)      | first half of cycles 5 to 14                  |
+| decision taken              | falling edge of cycles 5 to 14                |
+| DAC moves                   | falling edge of cycles 5 to 13                |
+| DOUT updated, DVALID high   | rising edge of cycle 15, for one cycle        |
+
+Tracking lasts 5.5 cycles (172 ns) at 2 MS/s and 149.5 cycles in LP mode. LP passes two flip-flops
+and changes the frame length only at a frame boundary. While RST_N is low, SMP and CCLK are low and
+the drivers hold their tracking state. After release SMP rises at the third rising CLK edge, and the
+first DVALID carries the code of a fully tracked sample.
+
+## 4. Results
+
+Every figure below comes from the `signoff run signoff/varsar10.toml` inside `bash .ci/run` on a
+fresh clone of commit 2581b19, on the schematic of every block. No layout is drawn yet, so no figure
 is extracted, and no model figure exists yet. The worst corner is given where a row runs at several.
 
-| Row              | Figure                                 | Limit          | Result      | Corner          |
-|------------------|----------------------------------------|----------------|-------------|-----------------|
-| sine_sndr        | SNDR, -0.5 dBFS at 968.75 kHz          | >= 56 dB       | 62.8 dB     | tt              |
-| levels_inl       | sixteen levels from best-fit line      | <= 2 LSB       | 0.43 LSB    | tt (0.29 to 0.43) |
-| offset           | offset, ten mismatch samples           | within ±20 mV  | -4.9 to 10.7 mV | tt (see note) |
-| power_2ms        | VDDA + VREF power at 2 MS/s            | <= 40 uW       | 7.43 uW     | tt              |
-| power_200k       | VDDA + VREF power at 200 kS/s          | <= 6 uW        | 0.84 uW     | tt              |
-| sampler_sfdr     | held-sample SFDR                       | >= 70 dB       | 84.3 dB     | ss_cold         |
-| comparator_delay | decision at 1 mV overdrive             | <= 12 ns       | 3.37 ns     | ss_cold         |
-| comparator_noise | input noise at 85 C (.noise estimate)  | <= 450 uV rms  | 280 uV rms  | ff_hot          |
-| settling_error   | step-1 residue 14 ns after the move    | <= 0.25 LSB    | 2.3e-5 LSB  | ff_hot, 85 C    |
-| settling_fullscale | loaded full scale                    | 0.99 to 1.01 V | 0.999 to 1.001 V | every corner |
-| sampler_droop    | droop over ten bit cycles              | <= 0.25 LSB    | 0.22 LSB    | ff_hot          |
-| sampler_stress   | device voltage margin                  | >= 0 V         | 0.0067 V    | ff_hot          |
-| decision_held    | decisions lost by the SR latch         | 0              | 0           | every corner    |
-| logic_bench      | failed checks of the logic bench       | 0              | 0           | none            |
-| logic_reset      | unknown outputs after reset            | 0              | 0           | none            |
+| Row                | Figure                                 | Limit          | Result           | Worst corner    |
+|--------------------|----------------------------------------|----------------|------------------|-----------------|
+| sine_sndr          | SNDR, -0.5 dBFS at 968.75 kHz          | >= 56 dB       | 62.8 dB          | tt              |
+| levels_inl         | sixteen levels from best-fit line      | <= 2 LSB       | 0.43 LSB         | tt              |
+| offset             | offset, ten mismatch samples           | within ±20 mV  | -2.9 to 10.7 mV  | tt, sample 5    |
+| power_2ms          | VDDA + VREF power at 2 MS/s            | <= 40 uW       | 7.43 uW          | tt              |
+| power_200k         | VDDA + VREF power at 200 kS/s          | <= 6 uW        | 0.84 uW          | tt              |
+| sampler_sfdr       | held-sample SFDR                       | >= 70 dB       | 84.3 dB          | ss_cold         |
+| comparator_delay   | decision at 1 mV overdrive             | <= 12 ns       | 3.37 ns          | ss_cold         |
+| comparator_noise   | input noise at 85 C (.noise estimate)  | <= 450 uV rms  | 280 uV rms       | ff_hot          |
+| settling_error     | step-1 residue 14 ns after the move    | <= 0.25 LSB    | 2.3e-5 LSB       | ff_hot, 85 C    |
+| settling_fullscale | loaded full scale                      | 0.99 to 1.01 V | 0.999 to 1.001 V | ff_hot, -40 C   |
+| sampler_droop      | droop over ten bit cycles              | <= 0.25 LSB    | 0.22 LSB         | ff_hot          |
+| sampler_stress     | device voltage margin                  | >= 0 V         | 0.0067 V         | ff_hot          |
+| decision_held      | decisions lost by the SR latch         | 0              | 0                | every corner    |
+| logic_bench        | failed checks of the logic bench       | 0              | 0                | no corner       |
+| logic_reset        | unknown outputs after reset            | 0              | 0                | no corner       |
 
-The power at 2 MS/s splits into 3.9 uW from VDDA and 3.5 uW from VREF. Nine of the ten offset
-samples converted in that run. Sample 5 stopped on a time step and converted after the fix in
-doc/failures.rst, section 16, to 10.7 mV (scratch run of that sample's deck).
+The power at 2 MS/s splits into 3.90 uW from VDDA and 3.54 uW from VREF. The sixteen levels give
+0.29 LSB at ss_cold and 0.36 LSB at ff_hot. The figure below shows the spectrum of the 64 codes of
+the sine bench in that run, drawn by `scripts/plot_sine.py`.
+
+![Spectrum of the sine bench at tt](doc/sine_spectrum.png)
 
 The model rows (model_sndr, model_dnl, model_agreement) and the flow rows of the logic are not built
-yet. They, and every other open part, are listed in `signoff/pending`.
+yet. They, and every other open part, are listed in `signoff/pending`, so the run ends SIGNOFF OPEN.
 
-## 4. Use
+## 5. Use
 
 The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
 Verilog and the IHP SG13G2 PDK under `PDK_ROOT`. Only a `signoff run` that ends with SIGNOFF PASS is
@@ -111,22 +132,23 @@ make test
 
 `make tables` regenerates the sizing tables and `make cdac` the DAC netlist.
 
-## 5. Simulation time
+## 6. Simulation time
 
-One whole-converter frame takes 22.5 s of CPU at tt on one thread, from the sine bench of the
-run above (1460 s for the reset and 65 frames, with eight runs sharing the eight cores). The step
-limit of 0.25 ns added after that run costs about 10% more. The table checks the bench budgets of
-the architecture, section 6, against that run.
+One whole-converter frame takes 26.4 s of CPU at tt on one thread, from the sine bench of the run
+above (1719 s for the reset and 65 frames, with up to eight runs sharing the eight cores). The table
+checks the bench budgets of the varsar10 architecture, section 6, against that run.
 
-| Bench      | Budget          | Measured        | Holds |
-|------------|-----------------|-----------------|-------|
-| frame      | 21 s            | 22.5 s          | no    |
-| sine       | 23 min (45 set) | 24.3 min        | within minutes = 45 |
-| levels     | 7 min           | 6.4 to 6.8 min  | yes, no margin after the step limit |
-| offset     | 1 min a sample  | 1.0 to 1.1 min  | no    |
-| power      | 4 min           | 3.5 min         | yes   |
-| power_lp   | 8 min           | 5.0 min         | yes   |
-| sampler    | 6 min           | 1.7 min a corner | yes  |
+| Bench      | Budget           | Measured           | Holds                  |
+|------------|------------------|--------------------|------------------------|
+| frame      | 21 s             | 26.4 s             | no                     |
+| sine       | 23 min (45 set)  | 28.7 min           | only within minutes = 45 |
+| levels     | 7 min            | 7.7 to 8.1 min     | no                     |
+| offset     | 1 min a sample   | 1.1 to 1.3 min     | no                     |
+| power      | 4 min            | 4.3 min            | no                     |
+| power_lp   | 8 min            | 6.8 min            | yes                    |
+| sampler    | 6 min            | 1.9 min a corner   | yes                    |
 
-The budget should move to 25 s a frame, 8 min for levels and 1.5 min for each offset sample. The
-whole `signoff run` took 24.6 min on eight cores, bound by the sine bench.
+The 0.25 ns step limit of the converter decks (varsar10 design failures, section 16) costs about 15% of
+that. The budget should move to 27 s a frame, 9 min for levels, 1.5 min for each offset sample and
+5 min for power. The whole `signoff run` took 28.7 min on eight cores, bound by the sine bench, and
+`bash .ci/run` took 30.3 min.
