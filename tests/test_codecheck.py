@@ -2,14 +2,12 @@
 # test_codecheck.py  FFT and code check, known answers
 # ------------------------------------------------------------------------------
 import math
-import pathlib
 
 import numpy as np
 import pytest
 
 import codecheck
-
-CASES = pathlib.Path(__file__).parent / "cases"
+from vcd_cases import case_codes, write_vcd
 
 
 def tone(amplitude, count=64, cycles=31, harmonic=0.0, order=3):
@@ -98,18 +96,28 @@ def test_offset_sign_and_size():
 
 # code streams
 def test_vcd_codes_read(tmp_path):
-    codes = codecheck.read_codes(CASES / "codes_three.vcd", expected=2)
-    assert codes == [1023, 0]
+    vcd = write_vcd(tmp_path / "codes.vcd", case_codes("codes_three.txt"))
+    assert codecheck.read_codes(vcd, expected=2) == [1023, 0]
 
 
-def test_vcd_truncated_fails():
+def test_vcd_truncated_fails(tmp_path):
+    vcd = write_vcd(tmp_path / "codes.vcd", case_codes("codes_truncated.txt"))
     with pytest.raises(codecheck.CheckError, match="codes, expected"):
-        codecheck.read_codes(CASES / "codes_truncated.vcd", expected=2)
+        codecheck.read_codes(vcd, expected=2)
 
 
-def test_vcd_garbled_fails():
+def test_vcd_cut_mid_file_fails(tmp_path):
+    vcd = write_vcd(tmp_path / "codes.vcd", case_codes("codes_three.txt"))
+    text = vcd.read_text()
+    vcd.write_text(text[: len(text) // 2])
+    with pytest.raises(codecheck.CheckError):
+        codecheck.read_codes(vcd, expected=2)
+
+
+def test_vcd_garbled_fails(tmp_path):
+    vcd = write_vcd(tmp_path / "codes.vcd", case_codes("codes_three.txt"), garble=True)
     with pytest.raises(codecheck.CheckError, match="garbled"):
-        codecheck.read_codes(CASES / "codes_garbled.vcd", expected=2)
+        codecheck.read_codes(vcd, expected=2)
 
 
 def test_vcd_missing_fails(tmp_path):
@@ -117,12 +125,14 @@ def test_vcd_missing_fails(tmp_path):
         codecheck.read_codes(tmp_path / "none.vcd", expected=2)
 
 
-def test_vcd_unknown_bit_fails():
+def test_vcd_unknown_bit_fails(tmp_path):
+    vcd = write_vcd(tmp_path / "codes.vcd", case_codes("codes_three.txt"), unknown=True)
     with pytest.raises(codecheck.CheckError, match="unknown DOUT"):
-        codecheck.read_codes(CASES / "codes_unknown.vcd", expected=2)
+        codecheck.read_codes(vcd, expected=2)
 
 
-def test_command_line_fails_on_short_stream(capsys):
-    status = codecheck.main(["sine", "--vcd", str(CASES / "codes_truncated.vcd"), "--frames", "2"])
+def test_command_line_fails_on_short_stream(tmp_path, capsys):
+    vcd = write_vcd(tmp_path / "codes.vcd", case_codes("codes_truncated.txt"))
+    status = codecheck.main(["sine", "--vcd", str(vcd), "--frames", "2"])
     assert status == 1
     assert "expected 2" in capsys.readouterr().err

@@ -1,15 +1,11 @@
 # ------------------------------------------------------------------------------
 # test_power.py  power arithmetic, known answers
 # ------------------------------------------------------------------------------
-import pathlib
-import shutil
-
 import pytest
 
 import codecheck
 import power
-
-CASES = pathlib.Path(__file__).parent / "cases"
+from vcd_cases import case_codes, write_vcd
 
 
 def test_known_power():
@@ -32,7 +28,7 @@ def test_unequal_supplies_both_orders():
 
 
 def test_read_and_print(tmp_path, capsys):
-    shutil.copy(CASES / "codes_three.vcd", tmp_path / "codes.vcd")
+    write_vcd(tmp_path / "codes.vcd", case_codes("codes_three.txt"))
     (tmp_path / "power.txt").write_text("6.25e-07 1.625e-06 -1.0e-05 1.199 -4.0e-06 0.9999\n")
     assert power.main(["--frames", "2", "--folder", str(tmp_path)]) == 0
     out = capsys.readouterr().out
@@ -57,6 +53,6 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_wrong_code_count_fails(tmp_path):
-    shutil.copy(CASES / "codes_three.vcd", tmp_path / "codes.vcd")
+    write_vcd(tmp_path / "codes.vcd", case_codes("codes_three.txt"))
     (tmp_path / "power.txt").write_text("6.25e-07 1.625e-06 -1.0e-05 1.2 -4.0e-06 1.0\n")
     assert power.main(["--frames", "8", "--folder", str(tmp_path)]) == 1
