@@ -71,6 +71,17 @@ def test_best_fit_inl_known_bow():
     assert 2.5 < inl < 3.0
 
 
+def test_best_fit_inl_picks_the_worst_in_both_orders():
+    inputs = np.linspace(-0.99, 0.99, 16)
+    line = 512 + inputs / codecheck.LSB_V
+    first = np.zeros(16)
+    first[4], first[11] = 1.0, -2.5
+    second = np.zeros(16)
+    second[4], second[11] = -2.5, 1.0
+    assert codecheck.best_fit_inl(inputs, line + first) > 2.0
+    assert codecheck.best_fit_inl(inputs, line + second) > 2.0
+
+
 def test_best_fit_inl_ignores_gain_and_offset():
     inputs = np.linspace(-0.99, 0.99, 16)
     codes = 500 + 0.97 * inputs / codecheck.LSB_V
