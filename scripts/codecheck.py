@@ -112,15 +112,20 @@ def read_codes(path, expected, discard=1):
 # ------------------------------------------------------------------------------
 # sine
 # ------------------------------------------------------------------------------
+def magnitude_spectrum(codes):
+    """|FFT| of a record with its mean removed, bins 0 to N/2."""
+    samples = np.asarray(codes, dtype=float)
+    return np.abs(np.fft.rfft(samples - samples.mean()))
+
+
 def sine_figures(codes, cycles):
     """SNDR (dB), amplitude (dBFS) and the largest bin of a coherent record."""
-    samples = np.asarray(codes, dtype=float)
-    count = len(samples)
+    count = len(codes)
     if count < 8 or not 0 < cycles < count // 2:
         raise CheckError(f"{count} samples cannot hold {cycles} cycles")
     if math.gcd(count, cycles) != 1:
         raise CheckError(f"{cycles} cycles in {count} samples is not coherent")
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    spectrum = magnitude_spectrum(codes) ** 2
     spectrum[0] = 0.0
     signal = spectrum[cycles]
     noise = spectrum.sum() - signal

@@ -17,8 +17,7 @@ SAMPLE_RATE_HZ = 2e6
 
 
 def spectrum_dbfs(codes):
-    samples = np.asarray(codes, dtype=float)
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / len(samples)
+    spectrum = codecheck.magnitude_spectrum(codes) * 2 / len(codes)
     return 20 * np.log10(np.maximum(spectrum, 1e-12) / (codecheck.CODES / 2))
 
 
