@@ -251,3 +251,33 @@ Fix
    Every whole-converter deck runs with ``gmin=1e-15`` and a 0.25 ns step
    limit. Sample 5 then converts to code 517 (10.7 mV), and samples 1 and
    10 give the same codes within one LSB, at about 10% more CPU time.
+
+17. Logic bench reference wrong on exact code edges
+===================================================
+
+Seen
+   The first logic bench reported 17 mismatches, at 0 V and at the sixteen
+   levels of the plan (odd sixteenths of full scale).
+
+Cause
+   Its ideal quantizer used floor, while the comparator model is strict, so
+   an input exactly on a code edge takes the lower code.
+
+Fix
+   The reference code is ceil(vd / LSB) + 511. The levels bench uses levels
+   from -0.99 to +0.99 V, which avoid the edges.
+
+18. Comparator bench rejected slow but correct decisions
+========================================================
+
+Seen
+   The first comparator bench judged the outputs at a fixed time after the
+   clock edge and refused decisions that came later.
+
+Cause
+   A fixed sampling time says nothing of a decision that completes within
+   the high phase.
+
+Fix
+   The winning output must rise, and the other stay below VDDA/2, anywhere
+   within the high phase of CCLK.
