@@ -67,7 +67,7 @@ PLATE_TOP    = SIDE + MIM_ENCLOSURE
 SLOT_TOP     = PLATE_TOP - 0.15
 SLOT_BOTTOM  = -1.80
 PLATE_BOTTOM = SLOT_BOTTOM - 0.15   # dummies, and the tab of a unit on the lowest track
-PLATE_BODY   = -1.00                # bottom of a unit's plate outside its tab
+PLATE_BODY   = SLOT_BOTTOM          # bottom of a unit's plate outside its tab
 PLATE_SPACE  = 0.25       # Metal5 plates, wide-line rule M5.e and a margin
 PITCH_X      = SIDE + 2 * MIM_ENCLOSURE + PLATE_SPACE
 PITCH_Y      = PLATE_TOP - PLATE_BOTTOM + PLATE_SPACE
@@ -312,11 +312,12 @@ def ring_positions():
     return ring
 
 
-def row_slots(groups, units):
+def row_slots(groups, units, grounded=()):
     """Track of every net in every row, as {(row, name): (y, layer index)}.
 
     The tracks of a row are spread evenly over the slot range and alternate
-    between Metal2 and Metal3, the smallest groups farthest from the strap.
+    between Metal2 and Metal3. Under the plates the smallest groups lie
+    farthest from the strap.
     """
     slots = {}
     for row in range(ROWS):
@@ -329,10 +330,20 @@ def row_slots(groups, units):
         places = [(snap(middle + (index - (count - 1) / 2) * pitch), index % 2)
                   for index in range(count)]
         strap = (STRAP_LOW + STRAP_HIGH) / 2
-        places.sort(key=lambda place: -abs(place[0] - strap))
-        ranked = sorted(names, key=lambda name: (units[name], name))
-        for rank, name in enumerate(ranked):
-            slots[(row, name)] = places[rank]
+        covered = sorted((place for place in places if place[0] - TRACK_WIDTH / 2 >= PLATE_BODY),
+                         key=lambda place: -abs(place[0] - strap))
+        exposed = sorted(place for place in places if place not in covered)
+
+        # Tracks reaching below the plate body lie partly in the gap between
+        # rows, open to the straps. Give them to the grounded group and the
+        # largest groups, because the coupling is a large part of a small
+        # group's weight.
+        ranked = sorted(names, key=lambda name: (name not in grounded, -units[name], name))
+        for name, place in zip(ranked, exposed):
+            slots[(row, name)] = place
+        ranked = sorted(ranked[len(exposed):], key=lambda name: (units[name], name))
+        for name, place in zip(ranked, covered):
+            slots[(row, name)] = place
     return slots
 
 
@@ -342,7 +353,7 @@ def draw_half(cell, side, gain_units):
     table = gen_cdac.group_table(gain_units)
     units = {name: count for name, _, count in table}
     ports = {name: (f"B{side}{suffix}" if suffix else "VSS") for name, suffix, _ in table}
-    slots = row_slots(groups, units)
+    slots = row_slots(groups, units, {name for name, suffix, _ in table if not suffix})
     base = half_base()
 
     # units
@@ -402,9 +413,9 @@ def draw_half(cell, side, gain_units):
         y = base + row * PITCH_Y + slot_y
 
         # Metal5 plate, with a tab in the left rim down to a track below it,
-        # so that the lower tracks of the row run clear of other groups'
-        # plates. The plate still reaches 1.0 um below the MIM, because the
-        # top plate's fringe would otherwise land on the substrate and tracks.
+        # for the lowest track of the row. The plate body covers every other
+        # track, because a track in the gap between rows couples to the
+        # straps above it.
         left, bottom = column * PITCH_X - MIM_ENCLOSURE, base + row * PITCH_Y + PLATE_BODY
         canvas.box(METAL5, left, bottom, left + SIDE + 2 * MIM_ENCLOSURE,
                    base + row * PITCH_Y + PLATE_TOP)

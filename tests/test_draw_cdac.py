@@ -68,6 +68,16 @@ def test_small_groups_inside_the_large_ones():
     assert max(large) > 3 * max(small)
 
 
+def test_small_tracks_under_the_plates():
+    groups = draw_cdac.placement()
+    units = {name: count for name, _, count in gen_cdac.group_table()}
+    slots = draw_cdac.row_slots(groups, units, {"C0"})
+    assert len(slots) == len({(row, name) for (_, row), name in groups.items()})
+    for (row, name), (y, _) in slots.items():
+        if name in SMALL - {"C0"}:
+            assert y - draw_cdac.TRACK_WIDTH / 2 >= draw_cdac.PLATE_BODY, (row, name, y)
+
+
 def test_halves_mirror_each_other():
     centres = draw_cdac.unit_centres(15)
     side_p = sorted((name, round(x, 4), round(y, 4)) for name, x, y in centres["P"])
