@@ -9,11 +9,14 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables cdac gds converter crossings levels-mismatch test pytest signoff clean
+.PHONY: all venv tables cdac gds converter crossings levels-mismatch timing-plot datasheet test pytest
+.PHONY: signoff clean
 
-all: venv tables cdac gds cosim
+all: venv tables cdac gds cosim model
 
 include mk/logic.mk
+include mk/model.mk
+include mk/flow.mk
 
 # ---- python environment --------------------------------------------------
 venv: $(VENV)/.done
@@ -57,6 +60,30 @@ levels-mismatch: all
 	  status=$$?; \
 	  $(PYTHON) scripts/levels_spread.py build/signoff/levels_mismatch/spec/levels --samples 10 \
 	  && exit $$status
+
+# ---- frame timing diagram, outside CI ------------------------------------
+TIMING     := sweeps/frame_timing.toml
+TIMING_RUN := build/signoff/frame_timing/spec/timing/tt
+
+timing-plot: all
+	$(PYTHON) -c 'import sys, tomllib; \
+	  main, timing = (tomllib.load(open(path, "rb")) for path in sys.argv[1:]); \
+	  differ = [key for key in ("library", "cell", "spice") if main.get(key) != timing.get(key)]; \
+	  sys.exit(f"[{differ[0]}] of $(TIMING) differs from signoff/varsar10.toml" if differ else 0)' \
+	  signoff/varsar10.toml $(TIMING)
+	signoff sim $(TIMING) timing --corner tt --out build/signoff/frame_timing
+	$(PYTHON) scripts/plot_timing.py $(TIMING_RUN)/timing.txt doc/frame_timing.png \
+	  --codes $(TIMING_RUN)/codes.vcd \
+	  --title "make timing-plot at commit $$(git rev-parse --short HEAD), tt"
+
+# ---- datasheet tables from a finished run --------------------------------
+# RUN names the run in the tables, for example RUN="bash .ci/run at commit 87b3730".
+RUN_FOLDER      ?= build/signoff/varsar10
+CDAC_RUN_FOLDER ?= build/signoff/cdac
+
+datasheet: venv
+	@test -n "$(RUN)" || { echo 'datasheet: give the run, as in RUN="bash .ci/run at commit 87b3730"'; false; }
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)" --folder $(RUN_FOLDER) --cdac-folder $(CDAC_RUN_FOLDER)
 
 # ---- tests and sign-off --------------------------------------------------
 pytest: all

@@ -54,20 +54,30 @@ X4 INP4 INN4 CCLK4 OUTP4 OUTN4 SUPA4 VDDD 0 comparator_case
 .ic v(INP3)={cm_high+overdrive/2} v(INN3)={cm_high-overdrive/2}
 .ic v(INP4)={cm_high-overdrive/2} v(INN4)={cm_high+overdrive/2}
 
+* Each latch starts on the other decision, so the first evaluation times the
+* whole path from the core's CCLK pin through the buffer, the comparator and
+* the latch.
+.ic v(x1.q)=0 v(x1.qn)={vdd} v(x3.q)=0 v(x3.qn)={vdd}
+.ic v(x2.q)={vdd} v(x2.qn)=0 v(x4.q)={vdd} v(x4.qn)=0
+
 .control
 set num_threads=1
 save half cclk1 cclk2 cclk3 cclk4 outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4
 + inp1 inn1 inp2 inn2 inp3 inn3 inp4 inn4 vdda1#branch vdda2#branch vdda3#branch vdda4#branch x1.q x2.q x3.q x4.q
++ x1.ckin x2.ckin x3.ckin x4.ckin
 tran 10p 96n
 
-let half   = v(half)[0]
-let vsup   = 2*half
-let period = 31.25n
-let worst  = 0
-let energy = 0
-let kick   = 0
-let bad    = 0
-let lost   = 0
+let half    = v(half)[0]
+let vsup    = 2*half
+let period  = 31.25n
+let worst   = 0
+let fastest = period
+let path_worst = 0
+let path_least = period
+let energy  = 0
+let kick    = 0
+let bad     = 0
+let lost    = 0
 
 * three evaluations a case, each from a reset state
 * A decision counts when the winner rises within the high phase of CCLK and the
@@ -82,16 +92,39 @@ foreach case 1 2 3 4
   end
   if $case = 1
     set latched = x1.q
+    set ckin = x1.ckin
   end
   if $case = 2
     set latched = x2.q
+    set ckin = x2.ckin
   end
   if $case = 3
     set latched = x3.q
+    set ckin = x3.ckin
   end
   if $case = 4
     set latched = x4.q
+    set ckin = x4.ckin
   end
+  * CCLK pin to the latch output
+  let path = -1
+  if $case = 1 or $case = 3
+    meas tran path trig v($ckin) val=$&half rise=1 targ v($latched) val=$&half rise=1
+  else
+    meas tran path trig v($ckin) val=$&half rise=1 targ v($latched) val=$&half fall=1
+  end
+  if path <= 0 or path > period/2
+    echo "comparator case $case: no latch change in the first evaluation"
+    let bad = bad + 1
+  else
+    if path > path_worst
+      let path_worst = path
+    end
+    if path < path_least
+      let path_least = path
+    end
+  end
+
   let evaluation = 1
   while evaluation <= 3
     let edge = -1
@@ -107,6 +140,9 @@ foreach case 1 2 3 4
     else
       if delay > worst
         let worst = delay
+      end
+      if delay < fastest
+        let fastest = delay
       end
     end
 
@@ -145,9 +181,15 @@ end
 
 if bad = 0
   let delay_ns = worst*1e9
+  let fastest_ns = fastest*1e9
   let energy_fj = energy*1e15
   let kickback_uv = kick*1e6
   echo "delay_ns = $&delay_ns"
+  echo "fastest_ns = $&fastest_ns"
+  let path_ns = path_worst*1e9
+  let path_fastest_ns = path_least*1e9
+  echo "path_ns = $&path_ns"
+  echo "path_fastest_ns = $&path_fastest_ns"
   echo "energy_fj = $&energy_fj"
   echo "kickback_uv = $&kickback_uv"
   echo "lost_decisions = $&lost"

@@ -6,6 +6,7 @@ LOGIC_RTL     ?= rtl/sar_logic.sv
 LOGIC_COSIM   ?= rtl/sar_cosim.sv
 LOGIC_BENCH   ?= tests/logic/sar_logic_tb.sv
 LOGIC_RESET   ?= tests/logic/sar_reset_tb.sv
+LOGIC_MODEL   ?= rtl/sar_core_model.sv
 LOGIC_BUILD   ?= build/rtl
 LOGIC_SIM     ?= verilator
 LOGIC_JOBS    ?= 2
@@ -59,16 +60,16 @@ logic-lint:
 # -----------------------------------------------------------------------------
 # Self-checking bench
 # -----------------------------------------------------------------------------
-$(LOGIC_BUILD)/bench/sar_logic_tb: $(LOGIC_BENCH) $(LOGIC_RTL)
+$(LOGIC_BUILD)/bench/sar_logic_tb: $(LOGIC_BENCH) $(LOGIC_RTL) $(LOGIC_MODEL)
 	mkdir -p $(LOGIC_BUILD)/bench
 	verilator --binary --timing --no-sched-zero-delay -j $(LOGIC_JOBS) \
 	  --top-module sar_logic_tb \
-	  -Mdir $(LOGIC_BUILD)/bench -o sar_logic_tb $(LOGIC_BENCH) $(LOGIC_RTL) \
+	  -Mdir $(LOGIC_BUILD)/bench -o sar_logic_tb $(LOGIC_BENCH) $(LOGIC_RTL) $(LOGIC_MODEL) \
 	  > $(LOGIC_BUILD)/bench/build.log 2>&1 || { cat $(LOGIC_BUILD)/bench/build.log; false; }
 
-$(LOGIC_BUILD)/bench/sar_logic_tb.vvp: $(LOGIC_BENCH) $(LOGIC_RTL)
+$(LOGIC_BUILD)/bench/sar_logic_tb.vvp: $(LOGIC_BENCH) $(LOGIC_RTL) $(LOGIC_MODEL)
 	mkdir -p $(LOGIC_BUILD)/bench
-	iverilog -g2012 -o $@ $(LOGIC_BENCH) $(LOGIC_RTL)
+	iverilog -g2012 -o $@ $(LOGIC_BENCH) $(LOGIC_RTL) $(LOGIC_MODEL)
 
 # logic-bench and logic-reset exit zero whenever their figure is printed, so
 # that a failing design reads as a failing figure and not as a run that

@@ -21,6 +21,7 @@ MUTANTS = {
     "logic_dvalid_on_change": "failures",
     "logic_group_shift":      "failures",
     "logic_lp_one_flop":      "failures",
+    "logic_model_c7_sign":    "failures",
     "logic_reference_c7":     "failures",
     "logic_short_track":      "failures",
     "logic_stuck_reset":      "failures",
@@ -48,6 +49,7 @@ def copy_sources(folder):
     (folder / "tests" / "logic").mkdir(parents=True)
     shutil.copy(RTL / "sar_logic.sv", folder / "rtl")
     shutil.copy(RTL / "sar_cosim.sv", folder / "rtl")
+    shutil.copy(RTL / "sar_core_model.sv", folder / "rtl")
     shutil.copy(BENCH, folder / "tests" / "logic")
 
 
@@ -76,7 +78,7 @@ def test_logic_test_passes():
     assert result.returncode == 0, output
     assert figure(output, "failures") == 0
     assert figure(output, "unknown_outputs") == 0
-    assert figure(output, "codes_checked") == 292
+    assert figure(output, "codes_checked") == 304
     passed, failed = closing(output)
     assert passed > 60000 and failed == 0
 
@@ -109,6 +111,7 @@ def test_planted_bug_is_caught(tmp_path, name):
     assert applied.returncode == 0, applied.stdout + applied.stderr
     target = "logic-reset" if MUTANTS[name] == "unknown_outputs" else "logic-bench"
     result = make("LOGIC_SIM=icarus", f"LOGIC_RTL={tmp_path / 'rtl' / 'sar_logic.sv'}",
+                  f"LOGIC_MODEL={tmp_path / 'rtl' / 'sar_core_model.sv'}",
                   f"LOGIC_BENCH={tmp_path / 'tests' / 'logic' / 'sar_logic_tb.sv'}",
                   f"LOGIC_BUILD={tmp_path / 'build'}", target)
     assert result.returncode == 0, result.stdout + result.stderr

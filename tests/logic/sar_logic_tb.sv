@@ -12,11 +12,10 @@ module sar_logic_tb;
   localparam real        VREF          = 1.0;
   localparam real        VCM           = 0.5;
   localparam real        LSB           = 2.0 * VREF / 1024.0;
-  localparam real        COMPARE_DELAY = 3.0;
   localparam logic [9:0] TRACK_STATE   = 10'b0110_111111;
   localparam int         RANDOM_FAST   = 200;
   localparam int         RANDOM_LP     = 30;
-  localparam int         CODES         = 292;
+  localparam int         CODES         = 304;
   localparam int         PRINT_LIMIT   = 20;
   localparam real        TIME_LIMIT    = 2.0e6;
 
@@ -26,8 +25,8 @@ module sar_logic_tb;
   logic       CLK   = 1'b0;
   logic       RST_N = 1'b1;
   logic       LP    = 1'b0;
-  logic       OUTP  = 1'b0;
-  logic       OUTN  = 1'b1;
+  logic       OUTP;
+  logic       OUTN;
   logic       SMP;
   logic       CCLK;
   logic [9:0] DP;
@@ -47,6 +46,22 @@ module sar_logic_tb;
     .DN     (DN),
     .DOUT   (DOUT),
     .DVALID (DVALID)
+  );
+
+  // The model keeps its ideal parameters and has no noise, so that every
+  // decision is the strict comparison TOPP > TOPN of the reference below.
+  real vinp = VCM;
+  real vinn = VCM;
+
+  sar_core_model core (
+    .vinp (vinp),
+    .vinn (vinn),
+    .smp  (SMP),
+    .cclk (CCLK),
+    .dp   (DP),
+    .dn   (DN),
+    .outp (OUTP),
+    .outn (OUTN)
   );
 
   // ---------------------------------------------------------------------------
@@ -232,8 +247,6 @@ module sar_logic_tb;
   bit          sampled       = 1'b0;
   bit          completed     = 1'b0;
   int          codes_seen    = 0;
-  real         held_p        = VCM;
-  real         held_n        = VCM;
   real         held_diff     = 0.0;
   logic [9:0]  code_expected = '0;
   logic [99:0] p_expected    = '0;
@@ -259,6 +272,8 @@ module sar_logic_tb;
     sampled       = 1'b0;
     #5.0;
     vdiff = next_value();
+    vinp  = VCM + vdiff / 2.0;
+    vinn  = VCM - vdiff / 2.0;
   end
 
   // sample taken at the falling edge of cycle 4
@@ -267,8 +282,6 @@ module sar_logic_tb;
     check(rises - boundary_rise == (frame_lp ? 149 : 5),
           $sformatf("tracking of %0d.5 cycles", rises - boundary_rise));
     held_diff = vdiff;
-    held_p    = VCM + vdiff / 2.0;
-    held_n    = VCM - vdiff / 2.0;
     sampled   = 1'b1;
     reference(vdiff, code_expected, p_expected, n_expected);
     check(int'(code_expected) == ideal_code(vdiff),
@@ -276,15 +289,12 @@ module sar_logic_tb;
                     ideal_code(vdiff)));
   end
 
-  // comparator and its latch
+  // evaluation pulses
   always @(posedge CCLK) if (!in_reset) begin
     check($realtime == last_rise, "CCLK rises on a rising CLK edge");
     check(!SMP, "CCLK high while tracking");
     check(rises - boundary_rise == (frame_lp ? 150 : 6) + cclk_pulses,
           $sformatf("CCLK pulse %0d at cycle offset %0d", cclk_pulses, rises - boundary_rise));
-    #(COMPARE_DELAY);
-    OUTP = top_plate(held_p, DP) > top_plate(held_n, DN);
-    OUTN = !OUTP;
   end
 
   // moves after each decision
@@ -320,8 +330,8 @@ module sar_logic_tb;
         check(DVALID == completed, "DVALID once at every frame boundary");
         check(DP == TRACK_STATE && DN == TRACK_STATE, "drivers at tracking state with SMP");
         if (completed && DVALID) begin
-          check(DOUT == code_expected,
-                $sformatf("code %0d for %f V, expected %0d", DOUT, held_diff, code_expected));
+          check(int'(DOUT) == ideal_code(held_diff),
+                $sformatf("code %0d for %f V, ideal %0d", DOUT, held_diff, ideal_code(held_diff)));
           codes_seen = codes_seen + 1;
         end
         completed = 1'b0;
@@ -348,14 +358,15 @@ module sar_logic_tb;
     repeat (count) @(posedge SMP);
   endtask
 
-  // LP changes at the falling edge of the given cycle of the coming
-  // conversion. Up to cycle 13 it reaches the next boundary, later it waits
-  // one more frame.
+  // LP changes at the falling edge of the given cycle, counted from the
+  // coming SMP fall, 15 being the first cycle after the boundary. A change in
+  // cycle 14 misses the next boundary and waits one more frame, any other
+  // reaches it.
   task automatic change_lp(input bit value, input int cycle);
     @(negedge SMP);
     repeat (cycle - 4) @(negedge CLK);
     LP = value;
-    if (cycle <= 13) begin
+    if (cycle != 14) begin
       lp_plan = value;
     end else begin
       @(posedge SMP);
@@ -424,6 +435,13 @@ module sar_logic_tb;
     source = 2;
     frames(10);
 
+    // LP changes just after a boundary, in both directions
+    source = 1;
+    change_lp(1'b1, 15);
+    frames(3);
+    change_lp(1'b0, 15);
+    frames(3);
+
     // reset in the middle of a conversion
     source = 1;
     @(negedge SMP);
@@ -438,6 +456,13 @@ module sar_logic_tb;
     repeat (4) @(posedge CLK);
     #4.0;
     apply_reset(5, 2.6);
+    frames(4);
+
+    // reset while tracking in LP mode
+    @(posedge SMP);
+    repeat (30) @(posedge CLK);
+    #6.0;
+    apply_reset(2, 9.4);
     frames(4);
 
     #2.0;

@@ -1,0 +1,4 @@
+* The cells of bench comparator
+* sar_comparator
+.subckt sar_comparator INP INN
+.ends
