@@ -18,7 +18,7 @@ varsar10 block runs: model parameters of sar_core
 
 * The converter decks' options, so that a slow decision that stops nothing
 * there stops nothing here (bench/converter.inc gives the cause of each).
-.option gmin=1e-15 itl4=200
+.option gmin=1e-12 itl4=200
 .include bench/pads.inc
 
 * ---- phase times --------------------------------------------------------------

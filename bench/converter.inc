@@ -9,8 +9,11 @@
 * A near-metastable decision stopped one mismatch sample with "timestep too
 * small". A smaller gmin and a 0.25 ns step limit carried it through. Another
 * stopped the sine deck on the redrawn array, 1.3 ns after a CLK rise, and 200
-* Newton iterations a time point (itl4, default 10) carried it through.
-.option gmin=1e-15 itl4=200
+* Newton iterations a time point (itl4, default 10) carried it through. A
+* third stopped mismatch sample 4 of the levels deck 1.4 ns after a CLK rise,
+* and gmin back at 1e-12 carried it through (varsar10 design failures, section
+* 34). 1e-12 S leaks 0.5 pA from a top plate at 0.5 V, 0.05 uV over the hold.
+.option gmin=1e-12 itl4=200
 
 * ---- time-step control --------------------------------------------------------
 * The decks run at the sign-off reltol of 1e-4 and ngspice's trtol of 1 for
