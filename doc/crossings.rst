@@ -86,14 +86,10 @@ stress margin.
 3. Results
 ==========
 
-Every figure in this section comes from ``make crossings`` at commit 9966090,
+Every figure in this section comes from ``make crossings`` at commit 45020b8,
 which ended SIGNOFF PASS with all eleven rows met. The DAC is the extracted
-array of ``build/gds/sar_cdac.gds``, and every other block is simulated from
-its schematic. Later changes are not in this run. The comparator bench's
-top-plate sources grew from 3.18 pF to 3.32 pF, ``noopiter`` and
-``itl1=400`` joined the sign-off options (section 4), and the array was
-drawn again with less bottom-plate wiring and seven gain units (varsar10
-design failures, section 24).
+array of ``build/gds/sar_cdac.gds`` (plates over every track, six gain
+units), and every other block is simulated from its schematic.
 
 The table gives the row figures. Settling figures are given at -40 C and
 85 C, in that order.
@@ -132,39 +128,39 @@ The table gives the row figures. Settling figures are given at -40 C and
      - 265
    * - sampler_sfdr (sampler)
      - >= 70 dB
-     - 79.2
-     - 88.9
-     - 112.3
-     - 76.1
-     - 117.1
+     - 81.7
+     - 90.5
+     - 116.3
+     - 78.6
+     - 116.5
    * - sampler_droop (sampler)
      - <= 0.25 LSB
-     - 0.030
-     - 0.155
+     - 0.024
+     - 0.126
      - 0.018
-     - 0.028
-     - 0.132
+     - 0.025
+     - 0.113
    * - sampler_stress (sampler)
      - >= 0 V
      - 0.0062
-     - 0.0058
+     - 0.0062
      - 0.0107
-     - 0.0043
-     - 0.0049
+     - 0.0058
+     - 0.0051
    * - settling_error (settling), LSB
      - <= 0.25 LSB
-     - 4.8e-3, 6.3e-3
-     - 2.5e-5, 5.5e-5
-     - 7.9e-5, 2.0e-4
-     - 3.4e-3, 5.0e-3
-     - 7.9e-5, 2.0e-4
+     - 4.2e-6, 7.0e-6
+     - 7.6e-6, 1.1e-5
+     - 5.3e-6, 5.4e-6
+     - 6.9e-6, 6.0e-6
+     - 5.3e-6, 5.4e-6
    * - settling_fullscale_low and _high (settling), V
      - 0.99 to 1.01 V
-     - 1.0015, 1.0015
-     - 0.9994, 0.9994
-     - 1.0014, 1.0014
-     - 0.9994, 0.9995
-     - 1.0014, 1.0014
+     - 1.0011, 1.0011
+     - 0.9989, 0.9990
+     - 1.0010, 1.0011
+     - 0.9990, 0.9990
+     - 1.0010, 1.0011
    * - smpd_margin (settling), ns
      - >= 0.2 ns
      - 0.68, 0.83
@@ -205,11 +201,11 @@ them.
      - 126
      - 229
    * - kickback, uV (comparator)
-     - 5.8
-     - 7.7
-     - 8.0
-     - 7.1
-     - 8.4
+     - 5.5
+     - 7.4
+     - 7.6
+     - 6.8
+     - 8.1
    * - integration window at 85 C, ns (comparator_noise)
      - 1.72
      - 1.01
@@ -221,13 +217,13 @@ them.
      - 0.28
      - 0.42
      - 0.24
-     - 0.46
+     - 0.45
 
 4. Close rows and operating points
 ==================================
 
 Every row holds at every crossing, and no block was changed for them. The
-sampler stress margin is the closest row, at 4.3 to 10.7 mV. The table gives
+sampler stress margin is the closest row, at 5.1 to 10.7 mV. The table gives
 the device that sets it at each crossing, from the comment line of the
 sampler post script in the same run.
 
@@ -241,39 +237,31 @@ sampler post script in the same run.
      - Worst drain to source
    * - ss_hot_low
      - 1.1292 V
-     - XSP.XMGN, 1.1231 V
-     - XSP.XMGP, 1.4919 V
+     - XSN.XMGN, 1.1230 V
+     - XSN.XMGP, 1.4932 V
    * - ff_hot_low
-     - 1.1187 V
-     - XSP.XMT, 1.1129 V
-     - XSN.XMGP, 1.3901 V
+     - 1.1189 V
+     - XSP.XMT, 1.1127 V
+     - XSP.XMGP, 1.3901 V
    * - ff_cold_high
      - 1.3711 V
-     - XSP.XMGN, 1.3603 V
-     - XSP.XMGP, 1.5980 V
+     - XSN.XMT, 1.3604 V
+     - XSN.XMGP, 1.5980 V
    * - ss_passive_bcs
-     - 1.1409 V
-     - XSN.XMT, 1.1366 V
-     - XSP.XMGP, 1.5614 V
+     - 1.1423 V
+     - XSP.XMT, 1.1366 V
+     - XSN.XMGP, 1.5614 V
    * - ff_passive_wcs
-     - 1.3616 V
-     - XSP.XMCP, 1.3567 V
-     - XSN.XMGP, 1.5054 V
+     - 1.3617 V
+     - XSN.XMCP, 1.3566 V
+     - XSP.XMGP, 1.5055 V
 
 The gate figure sets the margin at every crossing. The worst drain to source
 is 1.598 V on XMGP at ff_cold_high, 52 mV under the 1.65 V limit. The droop
-is largest at ff_hot_low (0.155 LSB), inside 0.25 LSB. The lowest SFDR is
-76.1 dB at ss_passive_bcs, where the slow switch meets the small array.
-
-In this run the sampler bench at ff_hot_low and ff_passive_wcs, and the
-levels bench at ff_passive_wcs, found their operating point only by
-ngspice's transient fallback. The first Newton pass left a start from which
-gmin stepping failed. With ``noopiter`` and ``itl1=400`` in the sign-off
-options, operating-point copies of the sampler, settling, levels and offset
-decks on the second drawing of the array converged by dynamic gmin stepping
-at all eight corners (the three locked corners and the five crossings). That
-check was a script in the build folder, not a committed bench, and the
-benches themselves were not run again at the crossings.
+is largest at ff_hot_low (0.126 LSB), inside 0.25 LSB. The lowest SFDR is
+78.6 dB at ss_passive_bcs, where the slow switch meets the small array.
+Every deck of the run found its operating point without the transient
+fallback (no run log of the run reports one).
 
 5. Not run
 ==========
@@ -282,9 +270,9 @@ The following was not run:
 
 - levels at ff_hot_low, ff_cold_high and ss_passive_bcs
 - the sine, offset and power benches at any crossing
+- the model benches at any crossing
 - mismatch samples at the crossings
-- the crossings again after ``noopiter``, ``itl1=400``, the larger
-  comparator top-plate sources and the second drawing of the array
 
-``make crossings`` took 15 min 0 s of wall time on two cores for the run of
-commit 9966090, including the ``make all`` prerequisites.
+``make crossings`` took 21 min 28 s of wall time on two cores for the run of
+commit 45020b8, including the ``make all`` prerequisites, while ``make
+signoff``, ``make levels-mismatch`` and ``make timing-plot`` ran beside it.

@@ -49,7 +49,10 @@ The table lists every finding with its severity, the fix and its cover.
      - serious
      - Weights and gain are taken from group steps on the loaded top plate
        at each corner.
-     - not built yet: the model and the model_agreement row are pending
+     - model and levels benches, whose block runs
+       (``bench/block_runs.spice``) take the weights from group steps and
+       the input gain from a sampling run at each corner; model_agreement
+       row
    * - R3
      - At cap bcs the array is 2.14 pF, and 30 fF of strap coupling puts full
        scale below the -0.5 dBFS peak.
@@ -58,7 +61,8 @@ The table lists every finding with its severity, the fix and its cover.
        is drawn as two mirrored halves with a grounded line between the
        straps.
      - settling bench prints the loaded full scale (fullscale_v) at every
-       corner; the drawn array is not built yet
+       corner on the drawn array; topplate_load and topplate_coupling rows
+       of signoff/cdac.toml
    * - R4
      - Drivers sized at ss_cold leave 0.6 to 1.4 LSB at the second decision
        at ss, 1.08 V, 85 C.
@@ -116,8 +120,9 @@ The table lists every finding with its severity, the fix and its cover.
      - serious
      - An SR latch of two kit NOR2 cells holds the decision from the
        evaluation to the next one.
-     - comparator bench, project row decision_held; every converter bench.
-       The flow constraint from CCLK to OUTP and OUTN is not built yet
+     - comparator bench, project row decision_held; every converter bench;
+       the flow bench bounds OUTP and OUTN by the comparator bench's path
+       from the CCLK pin through the latch (flow/sar_logic.sdc)
    * - C3
      - The plan gives 150.5 cycles of tracking in LP mode, while its own
        rules (SMP up at cycle 15, down at the falling edge of cycle 4, 160
@@ -140,7 +145,7 @@ The table lists every finding with its severity, the fix and its cover.
      - Simulator settings that keep every code of the sixteen levels within
        one LSB and the sine SNDR within 0.5 dB; CPU a frame before and
        after in the README.
-     - README, section 7. Not met: the faster settings stopped the sine
+     - README, section 9. Not met: the faster settings stopped the sine
        and power decks near slow decisions (design failures, section 25),
        so the decks keep the sign-off settings and ``frame_cpu`` stands in
        ``signoff/pending``
@@ -161,8 +166,8 @@ The table lists every finding with its severity, the fix and its cover.
        clip the +0.99 V level, and full scale moves with the cap corner.
      - serious
      - MG set on the extracted array to centre full scale over the corners.
-       The drawn array's load with sampler and comparator is 43 fF a side,
-       and seven units put full scale between 0.998 and 1.001 V.
+       The drawn array's load with sampler and comparator is 38 fF a side,
+       and six units put full scale between 0.9989 and 1.0011 V.
      - settling_fullscale rows on the extracted array at every corner;
        levels at every corner; ``make levels-mismatch`` reports clipped
        levels apart
@@ -178,9 +183,8 @@ The table lists every finding with its severity, the fix and its cover.
      - serious
      - At most 20 s of CPU a frame, the sine bench first, both
        configurations at once.
-     - README, section 7 (CI wall time and CPU a frame of the last run);
-       the 20 s frame is not met, and the model's share waits for the
-       model
+     - README, section 9 (CI wall time and CPU a frame of the last run);
+       the 20 s frame is not met
    * - R18
      - A held-sampler gain misses charge injection and the MG release, and
        the droop is not modelled, so the top levels can disagree by two
@@ -189,17 +193,24 @@ The table lists every finding with its severity, the fix and its cover.
      - Gain and offset from a sampling run with real SMP and SMPD edges;
        droop modelled or budgeted; a row for the release margin.
      - smpd_margin row of the settling bench at every corner and both
-       temperatures; the model and the model_agreement row are not built
-       yet
+       temperatures; the sampling run of the block runs, read 5 ns after
+       SMPD falls and again ten cycles later, gives gain, offset and droop
+       to the model; model_agreement row
    * - R19
      - A code-density run of the -0.5 dBFS tone starves the end codes and
        leaves 0.3 LSB of statistical error at 100 hits a code.
      - minor
      - Input past full scale, two end codes left out, 1,000 hits a code.
-     - not built yet: the model_dnl bench waits for the model
+     - model_dnl bench (a ramp to 1.03 times full scale, end codes left
+       out, 1,100 hits a code on average); ``tests/test_modelcheck.py``
    * - R20
      - A block-run deck and a converter deck can deal different draws to
        the same seed when they list the instances in another order.
      - minor
      - Block runs instantiate sar_core whole.
-     - not built yet: the block runs wait for the model
+     - ``bench/block_runs.spice`` includes ``bench/pads.inc`` and
+       ``bench/core_io.inc``, the converter's cells in the converter's
+       order. At tt with mismatch seed 2 the block runs (by hand at commit
+       45020b8, 40 mV ramp) gave a comparator offset of 9.12 mV, 4.7 LSB,
+       and the offset bench of ``make signoff`` at that commit a code of
+       507 at zero input (design failures, section 27)

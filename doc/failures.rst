@@ -9,6 +9,9 @@ varsar10 design failures
 Each entry records a circuit or bench that did not work when it was first
 run, what was seen, the cause and the fix. Figures name the run that showed
 them. All runs are on the schematic unless an entry names the extracted layout.
+Some runs of entries 26 to 33 were made on working copies whose commits are
+not in the history; those entries say so, and a figure that stands for the
+present design names a run of a kept commit.
 
 1. Top plates float at the operating point
 ==========================================
@@ -251,6 +254,8 @@ Fix
    Every whole-converter deck runs with ``gmin=1e-15`` and a 0.25 ns step
    limit. Sample 5 then converts to code 517 (10.7 mV), and samples 1 and
    10 give the same codes within one LSB, at about 10% more CPU time.
+   Section 34 puts gmin back to 1e-12, beside itl4=200 and the 0.25 ns
+   step limit, and sample 5 runs through with it.
 
 17. Logic bench reference wrong on exact code edges
 ===================================================
@@ -437,3 +442,195 @@ Fix
    1, with which the sine deck at commit 064b43e and the power deck of
    that CI run ran through. The CPU a frame then stays above the 20 s
    budget, and signoff/pending lists it.
+
+26. Block-run weights of the VREF groups 1.6% low
+================================================
+
+Seen
+   The first AC solve of the block runs (tt, extracted DAC, run by hand
+   on a working copy whose commits are not in the history) gave MA a
+   weight of 0.2426 V against 0.2465 V for C8, which has as many units, and
+   C7 1% less than twice C6. The transient group steps of the same netlist
+   gave 0.2465 V for both.
+
+Cause
+   The probe current into a bottom plate on VREF returns through the
+   bench's 10 ohm reference resistor, so the VREF node moves with it and
+   carries the other groups on VREF (MA and C7 of both sides) along. A
+   settled step never sees that drop.
+
+Fix
+   The AC solve shorts the reference resistor and runs at 100 kHz, and the
+   top plates are biased to 0.5 V through 1 Gohm, which is opened before the
+   transient. The AC weights then agreed with the group steps to 1.75e-5 V
+   (0.009 LSB) at tt, in block runs by hand at commit 45020b8.
+
+27. Comparator ramp missed the offset of a mismatch sample
+==========================================================
+
+Seen
+   The block runs at tt with mismatch seed 2 (by hand on a working copy
+   whose commits are not in the history) stopped with "the comparator
+   ramp never crossed the offset". The ramp spans -4 to +4 mV at 0.33 mV a
+   step.
+
+Cause
+   The comparator offset of that sample is 9.1 mV. The span was set from
+   the nominal corners, where the offset is 0.16 mV.
+
+Fix
+   None needed in the benches, because only the nominal model and levels
+   benches run the ramp, and the twenty DNL samples take their weights from
+   the AC solve, in which the offset plays no part. A wider ramp (40 mV,
+   48 steps, by hand at commit 45020b8) gave 9.12 mV for that sample, against
+   a whole-converter code of 507 at zero input in the offset bench of
+   ``make signoff`` at the same commit.
+   The ramp still fails loudly when an offset falls outside it.
+
+28. Stock flow wrote into its own folder
+=======================================
+
+Seen
+   Run as ``make -C $FLOW_HOME``, the final report step of the flow wrote a
+   file named ``sar_logic.totCap`` into ``$FLOW_HOME`` and deleted it again.
+
+Cause
+   That step writes into the current folder.
+
+Fix
+   ``scripts/run_flow.py`` runs ``make --file=$FLOW_HOME/Makefile`` from
+   ``build/flow``, so nothing is written under ``$FLOW_HOME``.
+
+29. Model noise stream differed between simulators
+==================================================
+
+Seen
+   The model bench gave other noisy codes in Icarus than in Verilator with
+   the same seed.
+
+Cause
+   Icarus takes SMP falling from X and CCLK rising to X before reset as real
+   edges, so it drew extra noise values.
+
+Fix
+   The bench drives RST_N low at time zero instead of starting it low, and
+   the model takes a sample only after a real rise of SMP. Both simulators
+   then give the same codes.
+
+30. Model DNL over 0.6 LSB on two of twenty arrays
+==================================================
+
+Seen
+   ``signoff sim -j 3 signoff/varsar10.toml model_dnl --corner tt
+   --samples 20`` on a working copy whose commits are not in the history
+   gave a worst DNL of 0.618 LSB (sample
+   17) and 0.607 LSB (sample 4) against the 0.6 LSB limit, both at the
+   middle code. The other eighteen arrays gave 0.38 to 0.56 LSB. The model
+   with the weights of the nominal array (no mismatch) gives -0.39 LSB at
+   codes 256 and 768 and -0.35 LSB at code 512.
+
+Cause
+   The extracted array coupled each bottom-plate net to TOPP by 0.308 fF a
+   unit on the large groups, but by 0.33 to 0.50 fF a unit on C6 to C1.
+   The tracks of the smallest groups ran in the 1.2 um gap between rows,
+   where no Metal5 plate lies over them, and faced the TopMetal1 straps.
+   C6 to C1 together carried 2.2 fF more than their unit share (about a
+   third of a unit), so every transition of a 128-unit group was a third
+   of an LSB narrow before any mismatch.
+
+Fix
+   Two drawings did not serve. Giving the gap slots to other groups moved
+   the coupling onto C8, which crosses under the TopMetal2 spine there, and
+   raised its weight error to 0.19 LSB. A Metal4 VSS sheet over the gaps
+   added about 32 fF to the top-plate load. The unit plates now reach down
+   over the lowest track, so every track runs under Metal5, and the slots
+   at the lower plate edge go to C0 or the largest groups of the row. The
+   excess of C6 to C1 fell to 0.97 fF, and the per-unit coupling of every
+   group lies within 0.020 fF of the large groups' 0.378 fF. The worst DNL
+   over twenty arrays is now 0.42 LSB at tt, 0.41 LSB at ss_cold and
+   0.43 LSB at ff_hot (model_dnl of ``make signoff`` at commit 45020b8,
+   20 samples a corner, six gain units).
+
+31. Gain units above the load outside the units
+===============================================
+
+Seen
+   The drawing of section 30 lowered the load outside the units from
+   43.1 fF to 37.8 fF a side (topplate_load of ``signoff run
+   signoff/cdac.toml``), while the seven gain units carry 45 fF at tt.
+
+Cause
+   The longer plates take the top plate's fringe that used to land on the
+   substrate and the tracks.
+
+Fix
+   Six gain units (39 fF at tt). The settling bench then gives a loaded full
+   scale of 0.9989 V at ff_hot and 1.0011 V at ss_cold, at -40 C and 85 C.
+
+32. Sine deck stopped on the redrawn array
+==========================================
+
+Seen
+   A CI run on a working copy whose commits are not in the history lost
+   the sine figure at tt. The deck stopped
+   at 19.0326 us with "timestep too small" (timestep 3e-22 s), 1.26 ns after
+   a CLK rise, while a decision resolved. Every other converter deck of that
+   run ran through, at the sign-off reltol of 1e-4.
+
+Cause
+   As in section 25, not found. The stop came with the redrawn array of
+   section 30 and the six gain units of section 31, on options with which
+   the sine deck had run through before. A copy of the deck that only
+   changed the print step to 10 ps ran past the stop.
+
+Fix
+   Copies of the sine deck of that run were run at tt with one change each.
+   Three ran through with the same 64 codes (61.04 dB): itl4=200, gmin of
+   1e-12, and a threshold band of 40% to 60% of VDDD on the logic inputs.
+   Three were stopped by hand before the end and are not counted: a 0.1 ns
+   step limit, maxord=1 and reltol 5e-5. The converter decks now allow 200
+   Newton iterations a time point (itl4=200), which leaves the circuit, its
+   thresholds and the tolerances as they were.
+
+33. Code-density check refused narrow codes
+===========================================
+
+Seen
+   The first code-density measurement failed a hand-written parameter set
+   with perturbed weights, because code 4 held 984 hits against a minimum
+   of 1,000 in every inner code.
+
+Cause
+   A minimum on every code fails any array whose narrowest code lies below
+   the mean, so an array with a DNL of -0.6 LSB would fail although it
+   meets the row. A narrow code is its DNL, not a short record.
+
+Fix
+   ``scripts/modelcheck.py`` requires 1,000 hits a code on average over
+   the inner codes and hits in both end codes, and the model_dnl bench
+   records 1,100 a code on average. A test holds a code of -0.7 LSB as a
+   figure, not a failure.
+
+34. Levels deck stopped on mismatch sample 4
+============================================
+
+Seen
+   ``make levels-mismatch`` at commit db3ab3a lost sample 4 at tt. The deck
+   stopped at 6.095 us with "timestep too small" (timestep 3e-22 s), 1.4 ns
+   after a CLK rise, while a decision resolved. The nine other samples ran
+   through. That commit ends the logic's SMP and CCLK outputs in
+   sg13g2_buf_1, the cells the routed logic places there, where the decks
+   before it had sg13g2_buf_2.
+
+Cause
+   As in sections 25 and 32, not found. Copies of the deck of that sample
+   were run at tt with one change each, and both ran through with the same
+   sixteen codes (INL 0.585 LSB): sg13g2_buf_2 on SMP and CCLK, and gmin of
+   1e-12 in place of 1e-15.
+
+Fix
+   The converter decks and the block runs keep the flow's cells and run
+   with gmin of 1e-12 beside itl4=200. With that gmin, copies of the ten
+   offset decks of ``make signoff`` at commit db3ab3a ran through, sample 5
+   of section 16 among them, and gave the same ten codes. A leak of 1e-12 S
+   takes 0.05 uV from a top plate over the hold, far under an LSB.

@@ -1,0 +1,360 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  varsar10 datasheet
+.. ----------------------------------------------------------------------------
+
+=====================================================
+varsar10 10-bit 2 MS/s differential SAR ADC datasheet
+=====================================================
+
+1. Description
+==============
+
+varsar10 is a 10-bit differential successive-approximation ADC, delivered as
+hard IP on IHP SG13G2. The input is sampled on the top plates of a binary
+cap_cmim DAC through bootstrapped switches, and a double-tail comparator
+resolves one bit a clock cycle. The DAC bottom plates are moved by inverter
+drivers supplied from VREF, in an improved switchback sequence that keeps
+the comparator common mode between 0.5 and 0.625 V. A synchronous
+SystemVerilog controller sequences the conversion and delivers the code in
+offset binary with a strobe.
+
+The converter has the following features:
+
+* 10 bits at 2 MS/s from a 32 MHz clock, sixteen cycles a conversion
+* 200 kS/s low-power mode selected by the LP pin
+* full scale of ±1.0 V differential around a 0.5 V common mode
+  (1 LSB = 1.95 mV) with a 1.0 V reference
+* bootstrapped sg13_lv NMOS sampling switches with cross-coupled dummies
+* gain units that follow the input while tracking, so that full scale does
+  not shrink with the top-plate parasitics
+* supply of 1.08 to 1.32 V, temperature range of -40 to 85 C
+
+2. Block diagram
+================
+
+The analog core (sar_core) contains the sampler, the DAC array, the drivers,
+the comparator and an SR latch of two kit NOR2 cells. The latch holds each
+decision from its evaluation to the next one, so the logic may read OUTP and
+OUTN late. The controller (sar_logic) drives the core through kit buffers on
+VDDD.
+
+.. code-block:: text
+
+    VINP ─┬─ sar_sampler ────────────── TOPP ─┬─ sar_comparator ─ SR latch
+    VINN ─┘  (bootstrapped, dummies)    TOPN ─┘  (double tail)       │
+                                                                OUTP, OUTN
+             sar_cdac     2 x 512 units, bottom plates BP/BN<9:0>, BPG/BNG
+             sar_drivers  on VREF ◄── DP/DN<9:0>, SMPD                │
+                                        ▲                             │
+    CLK RST_N LP ──────────────► sar_logic ◄──────────────────────────┘
+                                        └──► SMP, CCLK, DOUT<9:0>, DVALID
+
+Each side of the DAC holds 512 units in twelve groups. The most significant
+step is split into two halves (MA and MB) that move one side down and the
+other up. Six units on each side (MG) follow their own input on the bottom
+plate while tracking and return to VSS after the sampler has opened. The
+sampled input then sees the same attenuation by the top-plate load as every
+DAC step. MG is released by SMPD, which SMP reaches through two kit delay
+cells, so that both sampler gates are off first.
+
+3. Pins
+=======
+
+The macro has the pins listed in the following table.
+
+==========  =========  ==========================================================
+Pin         Direction  Description
+==========  =========  ==========================================================
+VDDA        supply     analog supply, 1.08 to 1.32 V
+VDDD        supply     logic supply, same range, not included in the power figures
+VSS         ground     common ground
+VREF        input      1.0 V reference, supplies the DAC drivers only
+VINP, VINN  input      0 to 1.0 V each around 0.5 V
+CLK         input      32 MHz clock
+RST_N       input      asynchronous reset, active low, released synchronously
+LP          input      low for 2 MS/s, high for 200 kS/s, taken at a frame boundary
+DOUT<9:0>   output     offset binary, 512 just above zero differential input
+DVALID      output     high for one cycle when DOUT is updated, once every frame
+==========  =========  ==========================================================
+
+4. Frame timing
+===============
+
+A frame lasts 16 CLK cycles (500 ns), numbered 0 to 15, or 160 cycles (5 us)
+with LP high. The events of a frame are listed in the following table.
+
+==============================  ==============================================
+Event                           CLK edge
+==============================  ==============================================
+SMP rises, drivers reset        rising edge of cycle 15 of the previous frame
+SMP falls (sample taken)        falling edge of cycle 4
+CCLK high (evaluation)          first half of cycles 5 to 14
+decision read                   falling edge of cycles 5 to 14
+DAC moves                       falling edge of cycles 5 to 13
+DOUT updated, DVALID asserted   rising edge of cycle 15, for one cycle
+==============================  ==============================================
+
+Tracking lasts 5.5 cycles (172 ns) at 2 MS/s and 149.5 cycles in LP mode.
+The DAC settles during the low half of each cycle, and the last decision
+sets only DOUT<0>. DVALID is asserted in every frame, whatever the code, and
+DOUT holds its value until the next DVALID.
+
+The figure shows the second frame of a converter run at tt with a constant
++0.3 V differential input. It was drawn by ``scripts/plot_timing.py`` from
+``make timing-plot`` at commit 45020b8, which runs ``bench/timing.spice`` for
+one frame after reset and two more (schematic blocks with the extracted DAC,
+172 s of wall time on one thread beside other runs). The numbers above CLK
+mark the cycles.
+
+.. figure:: frame_timing.png
+   :alt: CLK, SMP, SMPD, CCLK, TOPP, TOPN, OUTP, DP9 and DVALID over one frame
+
+   Frame timing at tt, ``make timing-plot`` at commit 45020b8.
+
+5. Electrical characteristics
+=============================
+
+Every figure comes from the sign-off benches at the corners in the following
+table, with VREF at 1.0 V.
+
+=======  =======  ======  ======  =============
+Corner   Process  VDD     Temp    res, cap, hbt
+=======  =======  ======  ======  =============
+tt       tt       1.20 V  27 C    typical
+ss_cold  ss       1.08 V  -40 C   wcs
+ff_hot   ff       1.32 V  85 C    bcs
+=======  =======  ======  ======  =============
+
+The minimum and maximum are taken over every corner, temperature and
+mismatch sample that a row ran at, which the corners column names. The
+typical value is the one at tt, or the mean of the tt values where a row ran
+there at two temperatures or over mismatch samples. The source column names
+the netlist. Where it reads "schematic, extracted sar_cdac", the DAC array is
+simulated from its extracted layout and every other block from its
+schematic. The comparator noise is an estimate from a .noise analysis at the
+comparator's integration point, because ngspice has no periodic noise
+analysis. The figures of the following table are given at 2 MS/s.
+
+.. begin table electrical
+
+Generated by ``scripts/datasheet.py`` from the run
+``make signoff at commit 45020b8``, in which the varsar10 configuration ended
+SIGNOFF PASS. A row that the run did not measure reads "not measured in this
+run".
+
+==============================  ====================================  =========================================  =========  ========  =========  =========  ============  =============================
+Parameter                       Conditions                            Corners                                    Min        Typ       Max        Unit       Limit         Source
+==============================  ====================================  =========================================  =========  ========  =========  =========  ============  =============================
+Offset, input-referred          zero input, untrimmed                 tt, 10 samples                             -8.789     0.3907    12.7       mV         -20 to 20     schematic, extracted sar_cdac
+Full scale, differential        loaded top plate against DAC steps    tt, ss_cold, ff_hot, each at -40 and 85 C  0.9989     1         1.001      V          0.99 to 1.01  schematic, extracted sar_cdac
+Sampler SFDR                    held samples, -0.5 dBFS near Nyquist  tt, ss_cold, ff_hot                        79.03      94.27     114.8      dB         ≥ 70          schematic, extracted sar_cdac
+Sampler droop                   ten bit cycles                        tt, ss_cold, ff_hot                        0.0174     0.023     0.128      LSB        ≤ 0.25        schematic, extracted sar_cdac
+Sampler stress margin           least margin of VGS, VGD, VDS         tt, ss_cold, ff_hot                        0.0067     0.0075    0.0091     V          ≥ 0           schematic, extracted sar_cdac
+Comparator decision time        1 mV overdrive                        ss_cold                                    4.064                4.064      ns         ≤ 12          schematic
+Comparator noise                .noise estimate, input-referred       tt, ss_cold, ff_hot, each at 85 C          254.3      272.3     279.8      uV rms     ≤ 450         schematic
+Decisions lost by the SR latch  both signs, two common modes          tt, ss_cold, ff_hot                        0          0         0          decisions  ≤ 0           schematic
+DAC step-1 residue              14 ns after the move                  tt, ss_cold, ff_hot, each at -40 and 85 C  4.096e-08  4.25e-07  1.362e-05  LSB        ≤ 0.25        schematic, extracted sar_cdac
+Gain-unit release margin        SMPD after both sampler gates         tt, ss_cold, ff_hot, each at -40 and 85 C  0.3658     0.5429    0.8268     ns         ≥ 0.2         schematic, extracted sar_cdac
+==============================  ====================================  =========================================  =========  ========  =========  =========  ============  =============================
+
+.. end table electrical
+
+The block benches also ran once at five crossings of the supply, temperature
+and process ranges that these corners leave out, and met every row there.
+That run was made at commit 45020b8 on the present drawing of the array, and
+the sine, offset, power and model benches did not run at the crossings
+(varsar10 corner crossings, sections 3 and 5).
+
+6. Transfer characteristics
+===========================
+
+The transistor rows of the following table come from the whole converter at
+2 MS/s. The model rows belong to a real-number SystemVerilog model of
+sar_core, which takes its group weights, input gain, offsets, droop,
+comparator noise and kT/C from block runs of the transistors with the
+extracted DAC at the same corner and mismatch sample. The SNDR is taken with
+noise on, from 8192 codes of a -0.5 dBFS tone at 999.3 kHz. DNL and INL come
+from code density of a ramp past full scale with noise off, on twenty
+mismatch arrays at every corner, with the two end codes left out. The
+specification gives no INL limit for the model, and the project holds it to
+1 LSB.
+
+.. begin table transfer
+
+Generated by ``scripts/datasheet.py`` from the run
+``make signoff at commit 45020b8``, in which the varsar10 configuration ended
+SIGNOFF PASS. A row that the run did not measure reads "not measured in this
+run".
+
+=========================  ======================================  ===============================  ======  ======  ======  ====  ===================  =============================
+Parameter                  Conditions                              Corners                          Min     Typ     Max     Unit  Limit                Source
+=========================  ======================================  ===============================  ======  ======  ======  ====  ===================  =============================
+SNDR, transistors          -0.5 dBFS at 968.75 kHz, 64 codes       tt                                       61.04           dB    ≥ 56                 schematic, extracted sar_cdac
+INL, transistors           sixteen DC levels, -0.99 to +0.99 V     tt, ss_cold, ff_hot              0.288   0.537   0.537   LSB   ≤ 2                  schematic, extracted sar_cdac
+SNDR, model                -0.5 dBFS near Nyquist, noise estimate  tt, ss_cold, ff_hot              60.23   60.45   60.76   dB    ≥ 56 (stretch ≥ 59)  model
+DNL, model                 code density, twenty mismatch arrays    tt, ss_cold, ff_hot, 20 samples  0.1612  0.2667  0.4329  LSB   ≤ 0.6                model
+INL, model                 code density, twenty mismatch arrays    tt, ss_cold, ff_hot, 20 samples  0.1393  0.221   0.3119  LSB   ≤ 1                  model
+Model against transistors  noise off, sixteen levels               tt, ss_cold, ff_hot              0       1       1       LSB   ≤ 1                  model
+=========================  ======================================  ===============================  ======  ======  ======  ====  ===================  =============================
+
+.. end table transfer
+
+The figure shows the spectrum of the 64 codes of the sine bench in
+``make signoff`` at commit 45020b8 (schematic blocks with the extracted DAC),
+drawn by ``scripts/plot_sine.py``.
+
+.. figure:: sine_spectrum.png
+   :alt: spectrum of the sine bench codes at tt
+
+   Spectrum of the sine bench at tt, 31 cycles in 64 codes.
+
+The next figure shows the spectrum of the model bench at tt in the same
+run, drawn by the same script from the model's 8192 codes.
+
+.. figure:: model_spectrum.png
+   :alt: spectrum of the model bench codes at tt
+
+   Spectrum of the model bench at tt, 4093 cycles in 8192 codes.
+
+7. Power
+========
+
+Power is the net average current of VDDA and of VREF times the pin voltage,
+taken at tt over eight frames at 2 MS/s and over two frames in LP mode. The
+logic supply VDDD is not included. The figures are given in the following
+table.
+
+.. begin table power
+
+Generated by ``scripts/datasheet.py`` from the run
+``make signoff at commit 45020b8``, in which the varsar10 configuration ended
+SIGNOFF PASS. A row that the run did not measure reads "not measured in this
+run".
+
+==================  =====  =====  =====  ====  ===================  =============================
+Mode                VDDA   VREF   Total  Unit  Limit                Source
+==================  =====  =====  =====  ====  ===================  =============================
+2 MS/s              4.098  6.859  10.96  uW    ≤ 40 (stretch ≤ 25)  schematic, extracted sar_cdac
+200 kS/s (LP high)  0.425  0.828  1.253  uW    ≤ 6                  schematic, extracted sar_cdac
+==================  =====  =====  =====  ====  ===================  =============================
+
+.. end table power
+
+Both shares fall nearly in proportion to the conversion rate in LP mode,
+because the core draws no bias current.
+
+8. DAC array
+============
+
+The DAC array is drawn by ``scripts/draw_cdac.py`` with gdstk. Side P lies
+above side N and mirrors it about a channel that carries the TOPP and TOPN
+lines with a VSS line between them. Each side places its 512 units of
+1.95 um a side about its own centre, so that every group's centroid is the
+centre of its side, inside a ring of grounded dummy units. The array has its
+own sign-off configuration of kind analog, which checks DRC and LVS and
+simulates the extracted array alone. Its outline and rows are given in the
+following table. The outline covers the DAC array only, because the macro
+outline with the other blocks and the routed logic is not drawn yet.
+
+.. begin table array
+
+Generated by ``scripts/datasheet.py`` from the run
+``make signoff at commit 45020b8``, in which the cdac configuration ended
+SIGNOFF PASS. In that run the DRC check of sar_cdac passed (no violation), and
+the LVS check of sar_cdac passed (1024 devices and 25 ports match). A row that
+the run did not measure reads "not measured in this run".
+
+================================  =================================  =============================  =======  =============  =======  ====  ======  ============
+Parameter                         Conditions                         Corners                        Min      Typ            Max      Unit  Limit   Source
+================================  =================================  =============================  =======  =============  =======  ====  ======  ============
+Outline                           drawn array                                                                170.1 x 146.2           um            drawn layout
+Area                              drawn array                                                                0.02487                 mm²           drawn layout
+Unit matching                     sigma over mean of one unit        tt, sigma/mean of 100 samples           0.4697                  \%    ≤ 0.6   extracted
+Top-plate load outside the units  larger side, plus TOPP to TOPN     tt, ss_cold, ff_hot            37.77    37.81          37.87    fF    ≤ 110   extracted
+TOPP to TOPN coupling             sampler open, comparator in reset  tt, ss_cold, ff_hot            0.4411   0.4615         0.7716   fF    ≤ 1     extracted
+Largest group weight error        no mismatch                        tt, ss_cold, ff_hot            0.05869  0.06391        0.07015  LSB   ≤ 0.25  extracted
+================================  =================================  =============================  =======  =============  =======  ====  ======  ============
+
+.. end table array
+
+The figure shows the units of the drawn array by group, traced from the GDS
+of commit 45020b8 through each unit's via stack, track and labelled trunk by
+``scripts/plot_cdac.py``.
+
+.. figure:: cdac_layout.png
+   :alt: units of the sar_cdac array coloured by group
+
+   Units of sar_cdac by group.
+
+9. Logic
+========
+
+The controller is checked by a self-checking bench around a model of the
+core, by a reset test that fails on any unknown output and by a fixed
+pattern through the d_cosim wrapper that the converter benches use. The
+flow rows come from the controller routed by the kit's stock OpenROAD flow
+(``make flow``), timed on the routed design at the slow and fast Liberty
+corners, each in its own session, with a 5% derate. OUTP and OUTN are
+bounded by the path from the CCLK pin through the comparator and the SR
+latch, 1.98 ns at ff_hot and 4.33 ns at ss_cold in the comparator bench
+(``make signoff`` at commit 45020b8, schematic). The
+figures are given in the following table.
+
+.. begin table logic
+
+Generated by ``scripts/datasheet.py`` from the run
+``make signoff at commit 45020b8``, in which the varsar10 configuration ended
+SIGNOFF PASS. A row that the run did not measure reads "not measured in this
+run".
+
+================================  ================================  =======  ===  =====  ===  ==========  =====  ======
+Parameter                         Conditions                        Corners  Min  Typ    Max  Unit        Limit  Source
+================================  ================================  =======  ===  =====  ===  ==========  =====  ======
+Failed checks of the logic bench  Verilator                         tt            0           checks      ≤ 0    logic
+Unknown outputs after reset       Icarus                            tt            0           outputs     ≤ 0    logic
+d_cosim wrapper errors            fixed pattern in ngspice          tt            0           errors      ≤ 0    logic
+Setup slack                       routed, slow and fast, 5% derate  tt            0.496       ns          ≥ 0    logic
+Hold slack                        routed, slow and fast, 5% derate  tt            0.125       ns          ≥ 0    logic
+Router violations                 routed                            tt            0           violations  ≤ 0    logic
+================================  ================================  =======  ===  =====  ===  ==========  =====  ======
+
+.. end table logic
+
+10. Application notes
+=====================
+
+10.1 Reference and input drive
+------------------------------
+
+The figures were simulated with a 1.0 V reference fed through 10 Ω, inputs
+fed through 100 Ω each and a clock fed through 50 Ω with 100 ps edges. A
+higher source impedance was not simulated. VREF supplies only the DAC
+drivers and draws its charge in steps
+at the falling CLK edges of cycles 5 to 13 and at the SMP rise, so the
+reference must recover within the low half of a cycle. The step-1 residue of
+the electrical characteristics is measured with the 10 Ω source.
+
+The input charges the top plates of the array (3.31 pF a side at tt, from
+the AC solve of the model bench's block runs in ``make signoff`` at commit
+45020b8) and the gain units while SMP is high. It must settle to a fraction of an LSB within
+the tracking time of section 4. Each input must stay between 0 and 1.0 V
+around a 0.5 V common mode.
+
+10.2 Reset
+----------
+
+While RST_N is low, SMP and CCLK are low and the drivers hold their tracking
+state, so that the bootstrap capacitors charge. RST_N is released
+synchronously, and SMP rises at the third rising CLK edge after the release.
+The first frame then tracks for the full 5.5 cycles, and its DVALID carries
+the code of a fully tracked sample. Every converter bench discards that
+first code, so its accuracy is not verified.
+
+10.3 LP timing
+--------------
+
+LP passes two flip-flops and changes the frame length only at the rising
+edge of cycle 15, never inside a conversion. In LP mode the conversion
+itself keeps the timing of section 4, and the frame adds 144 cycles of
+tracking. DOUT then holds each code for 5 us. The time from sampling to the
+last decision is the same in both modes, so the droop does not depend on LP.

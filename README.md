@@ -26,14 +26,15 @@ held decisions that the logic may read late.
                                                    └──► SMP, CCLK, DOUT<9:0>, DVALID
 ```
 
-Seven units of the MB group on each side (MG) follow their own input on the bottom plate while
+Six units of the MB group on each side (MG) follow their own input on the bottom plate while
 tracking and return to VSS once the sampler has opened. The sampled input then sees the same
 attenuation by the top-plate load as every DAC step, so full scale stays at ±1.0 V instead of
-Vref Cd/(Cd + Cp). Seven units (45 fF at tt) match the 43 fF that the drawn array, the sampler and
-the comparator put on each top plate outside the units. MG leaves its input when SMPD falls, which
+Vref Cd/(Cd + Cp). Six units (39 fF at tt) match the 38 fF that the drawn array, the sampler and
+the comparator put on each top plate outside the units (topplate_load of `signoff/cdac.toml` in the
+sign-off run of section 5, extracted). MG leaves its input when SMPD falls, which
 SMP reaches through two sg13g2_dlygate4sd3_1 cells, so that the sampler gates are off first.
 
-The DAC unit is a cap_cmim of 1.95 um a side (6.5 fF on the drawn array at tt), sized so that the
+The DAC unit is a cap_cmim of 1.95 um a side (6.4 fF on the drawn array at tt, section 4), sized so that the
 kit's mismatch model gives 0.51% on one unit against the 0.6% matching of the specification. The
 array is drawn by a gdstk script (section 4), and every bench simulates its extraction.
 
@@ -82,8 +83,8 @@ A frame starts at the rising CLK edge of cycle 15 and lasts 16 cycles (500 ns), 
 | DOUT updated, DVALID high | rising edge of cycle 15, for one cycle |
 
 Tracking lasts 5.5 cycles (172 ns) at 2 MS/s and 149.5 cycles in LP mode. SMPD falls 0.36 ns or
-more after both sampler gates are off (settling bench, every corner). LP passes two flip-flops
-and changes the frame length only at a frame boundary. While RST_N is low, SMP and CCLK are low and
+more after both sampler gates are off (settling bench at every corner, sign-off run of section 5,
+extracted DAC). LP passes two flip-flops and changes the frame length only at a frame boundary. While RST_N is low, SMP and CCLK are low and
 the drivers hold their tracking state. After release SMP rises at the third rising CLK edge, and the
 first DVALID carries the code of a fully tracked sample.
 
@@ -106,11 +107,12 @@ Each unit is a 1.95 um MIM on its own Metal5 plate, contacted by Vmim as the kit
 it. A TopMetal1 strap 1.9 um wide runs over each row of units, and a TopMetal2 spine over the third
 last column joins the straps. The bottom plate goes down through a via stack in the left Metal5 rim
 to one track for each group present in the row. The tracks of a row are spread evenly over the
-4.2 um below the strap and alternate between Metal2 and Metal3, with the smallest groups farthest
-from the strap. A track ends at the rightmost unit it serves. The plate reaches 1.0 um below the
-MIM, and a tab in its left rim carries the stack down to a lower track, so the lower tracks run
-clear of the other groups' plates. The plate is not cut back further because the top plate's
-fringe then lands on the substrate and adds to the load outside the units. The tracks end on
+4.2 um below the strap and alternate between Metal2 and Metal3. A track ends at the rightmost unit
+it serves. The plate reaches 1.8 um below the MIM, to the centre line of the lowest track, and a
+tab in its left rim carries the stack down to that track. Every track runs under Metal5 because a
+track in the gap between rows couples to the TopMetal1 straps and adds to its group's weight. The
+tracks at the lower plate edge carry C0 or the largest groups of the row, and the smallest groups
+lie farthest from the strap. The tracks end on
 Metal4 trunks left of each side, where the bottom-plate ports are labelled. A substrate tap under
 the channel ties the substrate to VSS.
 
@@ -127,47 +129,50 @@ The main dimensions are given in the following table.
 | trunk pitch        | 1.50 um on Metal4                                    |
 
 The wiring capacitance of each bottom-plate net is the sum of its coupling capacitances in
-`build/extracted/sar_cdac.spice` (`signoff extract signoff/cdac.toml sar_cdac` at commit 32e02f2),
-given here for side P next to the group's own units at tt. Side N is the same. Part of each figure
-is coupling to TOPP around the units (39 fF for MA), which the units' weights include.
+`build/extracted/sar_cdac.spice` (`signoff extract signoff/cdac.toml sar_cdac` at commit 45020b8),
+given here for side P next to the group's own units at tt (6.41 fF a unit). Side N is the same.
+Part of each figure is coupling to TOPP around the units, which the units' weights include.
 
-| Net | Group | Units at tt | Wiring |
-|-----|-------|-------------|--------|
-| BP9 | MA    | 829 fF      | 182 fF |
-| BP8 | MB    | 790 fF      | 232 fF |
-| BPG | MG    | 39 fF       | 68 fF  |
-| BP7 | C8    | 829 fF      | 213 fF |
-| BP6 | C7    | 414 fF      | 123 fF |
-| BP5 | C6    | 207 fF      | 129 fF |
-| BP4 | C5    | 104 fF      | 93 fF  |
-| BP3 | C4    | 52 fF       | 70 fF  |
-| BP2 | C3    | 26 fF       | 61 fF  |
-| BP1 | C2    | 13 fF       | 28 fF  |
-| BP0 | C1    | 6.5 fF      | 23 fF  |
+| Net | Group | Units at tt | Wiring | Of which to TOPP |
+|-----|-------|-------------|--------|------------------|
+| BP9 | MA    | 821 fF      | 248 fF | 48.5 fF          |
+| BP8 | MB    | 783 fF      | 313 fF | 46.0 fF          |
+| BPG | MG    | 39 fF       | 78 fF  | 2.38 fF          |
+| BP7 | C8    | 821 fF      | 285 fF | 48.5 fF          |
+| BP6 | C7    | 411 fF      | 167 fF | 24.2 fF          |
+| BP5 | C6    | 205 fF      | 151 fF | 12.6 fF          |
+| BP4 | C5    | 103 fF      | 104 fF | 6.30 fF          |
+| BP3 | C4    | 51 fF       | 70 fF  | 3.16 fF          |
+| BP2 | C3    | 26 fF       | 60 fF  | 1.59 fF          |
+| BP1 | C2    | 13 fF       | 32 fF  | 0.79 fF          |
+| BP0 | C1    | 6.4 fF      | 18 fF  | 0.40 fF          |
+
+The coupling to TOPP is 0.377 to 0.379 fF a unit on MA, MB, C8 and C7 and 0.392 to 0.398 fF a unit
+on C6 to C1, which together carry 0.97 fF more than the large groups' share.
 
 MG and the groups from C5 down keep more wiring than units, because their tracks and trunks must
 reach from the centre of the side to its left edge.
 
-The next table gives the figures of `signoff run -j 2 signoff/cdac.toml` at commit 32e02f2 on the
-extracted array, with the schematics of the sampler (open) and the comparator (in reset) attached
+The next table gives the figures of `signoff run signoff/cdac.toml` inside `make signoff` at commit
+45020b8 on the extracted array, with the schematics of the sampler (open) and the comparator (in reset) attached
 at a 0.5 V common mode. The load outside the units is the same on both sides.
 
 | Corner  | C1 unit | Units per side | Outside load per side | TOPP to TOPN | Largest weight error |
 |---------|---------|----------------|-----------------------|--------------|----------------------|
-| tt      | 6.47 fF | 3240 fF        | 43.2 fF               | 0.46 fF      | 0.112 LSB            |
-| ss_cold | 7.04 fF | 3532 fF        | 43.1 fF               | 0.44 fF      | 0.102 LSB            |
-| ff_hot  | 5.90 fF | 2949 fF        | 42.9 fF               | 0.77 fF      | 0.123 LSB            |
+| tt      | 6.41 fF | 3275 fF        | 37.4 fF               | 0.46 fF      | 0.064 LSB            |
+| ss_cold | 6.98 fF | 3566 fF        | 37.3 fF               | 0.44 fF      | 0.059 LSB            |
+| ff_hot  | 5.84 fF | 2983 fF        | 37.1 fF               | 0.77 fF      | 0.070 LSB            |
 
 The unit matching is 0.47% (sigma over mean of 100 mismatch samples at tt, limit 0.6%). The
 extracted array holds no capacitance between TOPP and TOPN, so the coupling in the table comes from
 the sampler and the comparator. The topplate_load row adds it once more to the larger outside load,
-as the design review's finding R3 counts it, and gives 43.7 fF at ff_hot against 110 fF. The run
-took 36 s of wall time on two cores, and the extraction alone 2 s.
+as the design review's finding R3 counts it, and gives 37.9 fF at ff_hot against 110 fF. The run
+took 22 s of wall time beside the varsar10 run.
 
 The first drawing ran eleven Metal2 tracks side by side under every row, and its bottom-plate nets
 carried 750 to 1100 fF of wiring each on the large groups, as much as their units. On the
 converter that raised the VREF power at 2 MS/s from 4.5 uW to 12.6 uW (power bench at tt). The
-present drawing cuts that wiring to a fifth (varsar10 design failures, section 24).
+present drawing cuts that wiring to under a third (varsar10 design failures, section 24).
 
 The figure below shows the units of the drawn array by group. It is drawn by
 `scripts/plot_cdac.py`, which traces each unit's group from the GDS through its via stack, track and
@@ -177,98 +182,212 @@ labelled trunk.
 
 ## 5. Results
 
-Every figure in the table below comes from `signoff run signoff/varsar10.toml` inside `bash .ci/run`
-on a fresh clone of commit 87b3730, which ended SIGNOFF OPEN. Every bench simulates the extracted
-DAC array of section 4 and the schematics of the other blocks, so the source column reads
-"extracted DAC". The worst corner is given where a row runs at several.
+Every figure in the table below comes from `signoff run signoff/varsar10.toml` inside `make signoff`
+on a fresh clone of commit 45020b8, which ended SIGNOFF PASS. Every transistor bench simulates the
+extracted DAC array of section 4 and the schematics of the other blocks, so the source column reads
+"extracted DAC". The model rows come from the model of section 6 with the parameters of block runs
+on the same netlists at the same corner and sample. The worst corner is given where a row runs at
+several.
 
-| Row                | Figure                                | Limit          | Result             | Worst corner    | Source        |
-|--------------------|---------------------------------------|----------------|--------------------|-----------------|---------------|
-| sine_sndr          | SNDR, -0.5 dBFS at 968.75 kHz         | >= 56 dB       | 60.78 dB           | tt              | extracted DAC |
-| levels_inl         | sixteen levels from best-fit line     | <= 2 LSB       | 0.721 LSB          | ff_hot          | extracted DAC |
-| offset             | offset, ten mismatch samples          | within ±20 mV  | -10.7 to 12.7 mV   | tt, sample 10   | extracted DAC |
-| power_2ms          | VDDA + VREF power at 2 MS/s           | <= 40 uW       | 10.45 uW           | tt              | extracted DAC |
-| power_200k         | VDDA + VREF power at 200 kS/s         | <= 6 uW        | 1.19 uW            | tt              | extracted DAC |
-| sampler_sfdr       | held-sample SFDR                      | >= 70 dB       | 78.8 dB            | ss_cold         | extracted DAC |
-| comparator_delay   | decision at 1 mV overdrive            | <= 12 ns       | 4.06 ns            | ss_cold         | schematic     |
-| comparator_noise   | input noise at 85 C (.noise estimate) | <= 450 uV rms  | 280 uV rms         | ff_hot temp=85  | schematic     |
-| settling_error     | step-1 residue 14 ns after the move   | <= 0.25 LSB    | 1.8e-05 LSB        | ff_hot temp=85  | extracted DAC |
-| settling_fullscale | loaded full scale                     | 0.99 to 1.01 V | 0.9984 to 1.0010 V | both ends       | extracted DAC |
-| smpd_margin        | gain-unit release after the sampler   | >= 0.2 ns      | 0.36 ns            | ff_hot temp=-40 | extracted DAC |
-| sampler_droop      | droop over ten bit cycles             | <= 0.25 LSB    | 0.13 LSB           | ff_hot          | extracted DAC |
-| sampler_stress     | device voltage margin                 | >= 0 V         | 0.0064 V           | ff_hot          | extracted DAC |
-| decision_held      | decisions lost by the SR latch        | 0              | 0                  | every corner    | schematic     |
-| cosim_wrapper      | d_cosim wrapper errors                | 0              | 0                  | no corner       | logic         |
-| logic_bench        | failed checks of the logic bench      | 0              | 0                  | no corner       | logic         |
-| logic_reset        | unknown outputs after reset           | 0              | 0                  | no corner       | logic         |
+| Row                | Figure                                | Limit          | Result             | Worst corner      | Source        |
+|--------------------|---------------------------------------|----------------|--------------------|-------------------|---------------|
+| sine_sndr          | SNDR, -0.5 dBFS at 968.75 kHz         | >= 56 dB       | 61.04 dB           | tt                | extracted DAC |
+| levels_inl         | sixteen levels from best-fit line     | <= 2 LSB       | 0.537 LSB          | tt                | extracted DAC |
+| offset             | offset, ten mismatch samples          | within ±20 mV  | -8.8 to 12.7 mV    | tt, sample 10     | extracted DAC |
+| power_2ms          | VDDA + VREF power at 2 MS/s           | <= 40 uW       | 10.96 uW           | tt                | extracted DAC |
+| power_200k         | VDDA + VREF power at 200 kS/s         | <= 6 uW        | 1.25 uW            | tt                | extracted DAC |
+| sampler_sfdr       | held-sample SFDR                      | >= 70 dB       | 79.0 dB            | ss_cold           | extracted DAC |
+| comparator_delay   | decision at 1 mV overdrive            | <= 12 ns       | 4.06 ns            | ss_cold           | schematic     |
+| comparator_noise   | input noise at 85 C (.noise estimate) | <= 450 uV rms  | 280 uV rms         | ff_hot temp=85    | schematic     |
+| model_sndr         | SNDR, -0.5 dBFS at 999.3 kHz          | >= 56 dB       | 60.23 dB           | ff_hot            | model         |
+| model_dnl          | code density, twenty arrays a corner  | <= 0.6 LSB     | 0.433 LSB          | ff_hot, sample 17 | model         |
+| model_agreement    | sixteen levels, model against codes   | <= 1 LSB       | 1 LSB              | tt                | model         |
+| settling_error     | step-1 residue 14 ns after the move   | <= 0.25 LSB    | 1.4e-05 LSB        | ff_hot temp=85    | extracted DAC |
+| settling_fullscale | loaded full scale                     | 0.99 to 1.01 V | 0.9989 to 1.0011 V | ff_hot, ss_cold   | extracted DAC |
+| smpd_margin        | gain-unit release after the sampler   | >= 0.2 ns      | 0.37 ns            | ff_hot temp=-40   | extracted DAC |
+| sampler_droop      | droop over ten bit cycles             | <= 0.25 LSB    | 0.128 LSB          | ff_hot            | extracted DAC |
+| sampler_stress     | device voltage margin                 | >= 0 V         | 0.0067 V           | ff_hot            | extracted DAC |
+| decision_held      | decisions lost by the SR latch        | 0              | 0                  | every corner      | schematic     |
+| model_inl          | code density, twenty arrays a corner  | <= 1 LSB       | 0.312 LSB          | ff_hot, sample 6  | model         |
+| cosim_wrapper      | d_cosim wrapper errors                | 0              | 0                  | no corner         | logic         |
+| logic_bench        | failed checks of the logic bench      | 0              | 0                  | no corner         | logic         |
+| logic_reset        | unknown outputs after reset           | 0              | 0                  | no corner         | logic         |
+| flow_setup         | routed, slow and fast, 5% derate      | >= 0 ns        | 0.496 ns           | slow              | routed logic  |
+| flow_hold          | routed, slow and fast, 5% derate      | >= 0 ns        | 0.125 ns           | fast              | routed logic  |
+| flow_drc           | violations left by the router         | 0              | 0                  | no corner         | routed logic  |
+
+The stretch rows printed 10.96 uW against 25 uW and a model SNDR of 60.23 dB against 59 dB, both
+met. All three planted faults of this configuration were caught in the same run. The comparator
+latch fault gave a decision time of 12.76 ns at ss_cold, the swapped C6 and C5 plates of
+`tests/faults/core_c6_c5_swapped.patch` gave a model SNDR of 31.18 to 31.23 dB at the three
+corners, and the logic fault failed 2712 checks of the logic bench.
 
 The drawn array has its own configuration, `signoff/cdac.toml`, which ended SIGNOFF PASS in the same
-`bash .ci/run` with zero DRC errors, an LVS match and its layout fault caught. Its rows are given in
+`make signoff` with zero DRC errors, an LVS match and its layout fault caught. Its rows are given in
 the following table, all on the extracted array.
 
 | Row               | Figure                                      | Limit       | Result   | Worst corner |
 |-------------------|---------------------------------------------|-------------|----------|--------------|
 | unit_matching     | sigma over mean of the C1 unit, 100 samples | <= 0.6%     | 0.47%    | tt           |
-| topplate_load     | top-plate load outside the units            | <= 110 fF   | 43.7 fF  | ff_hot       |
+| topplate_load     | top-plate load outside the units            | <= 110 fF   | 37.9 fF  | ff_hot       |
 | topplate_coupling | TOPP to TOPN                                | <= 1 fF     | 0.77 fF  | ff_hot       |
-| weight_error      | largest systematic group weight error       | <= 0.25 LSB | 0.12 LSB | ff_hot       |
+| weight_error      | largest systematic group weight error       | <= 0.25 LSB | 0.070 LSB | ff_hot      |
 
-The power at 2 MS/s splits into 4.100 uW from VDDA and 6.345 uW from VREF. The larger unit
+The power at 2 MS/s splits into 4.098 uW from VDDA and 6.859 uW from VREF. The larger unit
 (1.95 um against 1.70 um) and the drawn bottom-plate wiring raised the VREF share from 3.54 uW on the
-first schematic, and the total from 7.43 uW to 10.45 uW, still under the 25 uW stretch row. The
+first schematic, and the total from 7.43 uW to 10.96 uW, still under the 25 uW stretch row. The
 drivers were not resized, because the step-1 residue stays four decades under its limit. The
 sixteen levels print the lowest comparator common mode at the start of an evaluation (cm_low_v),
-0.492 to 0.493 V in this run. The figure below shows the spectrum of the 64 codes of the sine bench in that
-run, drawn by `scripts/plot_sine.py`.
+0.493 V at every corner in this run.
+
+The model and the transistors gave the same sixteen codes at ss_cold and ff_hot and differed by one
+code on two levels at tt (208 against 207 at -0.594 V and 343 against 342 at -0.33 V). The block runs of that run gave the model
+parameters in the following table (model bench, the .noise estimate for the comparator noise).
+
+| Corner  | Input gain | Comparator offset | Comparator noise (.noise estimate) | kT/C, both plates |
+|---------|------------|-------------------|------------------------------------|-------------------|
+| tt      | 0.98818    | -0.174 mV         | 239 uV rms                         | 50.0 uV rms       |
+| ss_cold | 0.98816    | 0.150 mV          | 189 uV rms                         | 42.3 uV rms       |
+| ff_hot  | 0.98818    | -0.171 mV         | 280 uV rms                         | 57.2 uV rms       |
+
+The input gain is that of the held top-plate difference, which the group weights share, so full
+scale stays near 1.0 V. The figures below show the spectra of the 64 codes of the sine bench and of
+the 8192 codes of the model bench at tt in that run, drawn by `scripts/plot_sine.py`.
 
 ![Spectrum of the sine bench at tt](doc/sine_spectrum.png)
 
-The model rows (model_sndr, model_dnl, model_agreement) and the flow rows of the logic are not built
-yet. They, the datasheet, the circuit fault that must move the model and the frame CPU budget are
-listed in `signoff/pending`, so the run ends SIGNOFF OPEN.
+![Spectrum of the model bench at tt](doc/model_spectrum.png)
 
-## 6. Corners, crossings and mismatch
+`signoff/pending` keeps one item, the CPU budget of a converter frame (section 9), which is no
+check of the sign-off.
 
-Full scale is set by the seven gain units against the load outside the units, so it follows the
+## 6. Model
+
+`rtl/sar_core_model.sv` is a real-number SystemVerilog model of sar_core (sampler, DAC, comparator
+and SR latch), driven by the unchanged `rtl/sar_logic.sv`. The held top-plate difference is
+
+    vtop = gain * vin * (1 + droop_per_cycle * n) + offset_v + ktc + sum of the moved group weights
+
+where vin is the differential input when SMP falls, n the number of clock periods since then and
+ktc one Gaussian draw of the sampled kT/C of both top plates. At each CCLK rise the model sets OUTP
+when vtop plus a Gaussian draw of the comparator noise exceeds the comparator offset, and holds the
+decision until the next evaluation. Noise comes from a seeded generator that gives the same stream
+in Verilator and Icarus. `make model` builds the bench top `bench/model/sar_model_bench.sv` with
+Verilator. A run of 1.16 million frames took 6.6 s of CPU (a run by hand at commit db3ab3a).
+
+The parameters come from block runs of sar_core at the corner and mismatch sample of the bench
+(`scripts/blockruns.py`, deck `bench/block_runs.spice`). The deck places the converter's pad and
+output cells and sar_core in the converter's order, so a sample deals it the converter's draws, and
+it simulates the extracted array. The table gives what each run provides.
+
+| Parameter              | Block run                                                                |
+|------------------------|--------------------------------------------------------------------------|
+| group weights          | each group stepped out of its tracking state and back, 15 ns a step     |
+| gain, offset, droop    | sampling runs at +0.9 V and -0.9 V with real SMP and SMPD edges, read 5 ns after SMPD falls and ten cycles later |
+| comparator offset      | 24 evaluations on a ramp from -4 mV to +4 mV while tracking             |
+| comparator noise       | `bench/comparator_noise.spice` (.noise estimate)                         |
+| kT/C                   | top-plate capacitance from an AC solve in the hold state                 |
+| weights of a DNL array | the same AC solve, a unit current into each bottom plate               |
+
+The AC solve shorts the bench's 10 ohm reference resistor and biases the floating top plates to
+0.5 V through 1 Gohm (varsar10 design failures, section 26). At tt its weights agreed with the group
+steps to 1.75e-5 V (0.009 LSB) in block runs by hand at commit 45020b8, on the extracted array of
+that commit and the schematics of the other blocks. The three model benches of `signoff/varsar10.toml` each run their
+own block runs. `model` converts a -0.5 dBFS sine of 4093 cycles in 8192 samples (999.3 kHz) with
+noise on. `model_dnl` runs a ramp to 1.03 times full scale in 1.16 million frames (1,100 hits a code
+on average) with noise off, on twenty mismatch samples at every corner, and leaves out the two end
+codes. The `levels` bench converts the sixteen levels on the transistors and then on the model with
+noise off, and prints the worst code difference. The measurement code is `scripts/modelcheck.py`.
+
+## 7. Logic flow
+
+`scripts/run_flow.py` runs the stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) on sar_logic in
+`build/flow/`, with the settings of `flow/config.mk` and the constraints of `flow/sar_logic.sdc`. The
+flow repairs the slow and fast Liberty corners, and each corner is then timed in its own OpenROAD
+session on the routed design with a 5% derate (early 0.95, late 1.05). The constraints are given in
+the following table.
+
+| Item                  | Constraint                                                              |
+|-----------------------|-------------------------------------------------------------------------|
+| CLK                   | 31.25 ns                                                                |
+| CCLK                  | generated clock on the gate that makes it from CLK                      |
+| OUTP, OUTN            | 1.98 to 4.33 ns after the CCLK rise, the path from the CCLK pin through the comparator and SR latch (comparator bench of `make signoff` at commit 45020b8, ff_hot and ss_cold, schematic) |
+| DP, DN                | valid 14 ns before the next CLK rise, the DAC settling window           |
+| RST_N, LP             | 6.25 ns after CLK                                                       |
+| loads                 | input capacitance of the core's buffers and driver inverters, 10 fF on DOUT and DVALID |
+
+The flow places sg13g2_buf_1 on every output, and the converter benches end the logic's outputs in
+the same cells (`bench/core_io.inc`).
+
+## 8. Corners, crossings and mismatch
+
+Full scale is set by the six gain units against the load outside the units, so it follows the
 cap corner only where the wiring, junction and gate parts of that load do not. The settling bench
-gives the loaded full scale of the drawn array in the following table (`signoff sim -j 2
-signoff/varsar10.toml settling` at commit b962cb3, extracted DAC, other blocks schematic).
+gives the loaded full scale of the drawn array in the following table (sign-off run of section 5,
+extracted DAC, other blocks schematic).
 
 | Full scale       | Minimum           | Typical  | Maximum            |
 |------------------|-------------------|----------|--------------------|
-| loaded, -40/85 C | 0.9984 V (ff_hot) | 0.9998 V | 1.0010 V (ss_cold) |
+| loaded, -40/85 C | 0.9989 V (ff_hot) | 1.0001 V | 1.0011 V (ss_cold) |
 
 The top level of the sixteen sits 10 mV inside full scale, so an offset can clip it. The lowest
 comparator common mode at the start of an evaluation is 0.493 V in the levels bench at every
-corner (cm_low_v), and the comparator bench tests 0.47 V.
+corner in the same run (cm_low_v), and the comparator bench tests 0.47 V.
 
 The block benches also ran at five crossings of the supply, temperature and process ranges that
-the locked corners leave out (`make crossings`, commit 9966090, extracted DAC with six gain units).
+the locked corners leave out (`make crossings`, commit 45020b8, extracted DAC with six gain units).
 Every row was met there. `doc/crossings.rst` holds the figures, of which the closest are a sampler
-stress margin of 4.3 mV (ss with bcs passives), an SFDR of 76.1 dB at the same crossing, a droop of
-0.155 LSB (ff, 1.08 V, 85 C) and a decision time of 4.09 ns (ss, 1.08 V, 85 C).
+stress margin of 5.1 mV (ff with wcs passives, 1.32 V, 85 C), an SFDR of 78.6 dB (ss with bcs
+passives), a droop of 0.126 LSB (ff, 1.08 V, 85 C) and a decision time of 4.09 ns (ss, 1.08 V,
+85 C).
 
 The sixteen levels ran on ten fixed-seed mismatch samples at tt (`make levels-mismatch`, commit
-5cdef59, the first drawn array with six gain units, sign-off reltol of 1e-4). The run takes 35 min
-on three cores, too long for CI, so its results are kept here. The table gives its figures.
+45020b8, the present drawing with six gain units). The run took 38 min on three cores, beside
+`make signoff`, `make crossings` and `make timing-plot`, too long for CI, so its results are kept here. The table gives its
+figures.
 
 | Figure                                       | Result                                                             |
 |----------------------------------------------|--------------------------------------------------------------------|
-| worst INL of the unclipped levels            | 0.585 LSB (sample 4)                                               |
-| INL of every sample, clipped levels included | 0.463 to 1.162 LSB, all within 2 LSB                               |
+| worst INL of the unclipped levels            | 0.632 LSB (sample 1)                                               |
+| INL of every sample, clipped levels included | 0.459 to 1.463 LSB, all within 2 LSB                               |
 | spread of one level's code over the samples  | 10 to 12 LSB, set by the offset                                    |
 | clipped levels                               | 2: level 1 of sample 2 (code 0), level 16 of sample 10 (code 1023) |
 
 The spread is the converter offset of each sample (about ±12 mV), which moves every level alike.
 Sample 10 carries the largest offset, and its top level reaches code 1023.
 
-## 7. Simulation time
+## 9. Simulation time
 
-One whole-converter frame takes 28.5 s of CPU at tt on one thread in the CI run of section 5
-(sine bench, 1851 s of ngspice for the reset and 65 frames, with the other benches sharing the
-eight cores). The architecture budgets 20 s, so the budget is not met, and `signoff/pending` lists
-it. The whole `bash .ci/run` took 32.3 min, bound by the sine bench, which `signoff/varsar10.toml`
-starts first while `make signoff` runs the two configurations at once.
+One whole-converter frame takes 23.9 s of CPU at tt on one thread: a copy of the levels deck of
+mismatch sample 4 with the decks' present options (gmin 1e-12, `itl4=200`) took 424 s of CPU for
+its 17.75 frames, timed by hand with `/usr/bin/time` on the deck of commit db3ab3a (varsar10 design
+failures, section 34). The architecture budgets 20 s, so the budget is not met, and
+`signoff/pending` lists it. The sine bench, which the configuration starts first, binds the
+sign-off run: in `make signoff` at commit 45020b8 it took 35.3 min of wall time for the reset and 65
+frames, while `make crossings`, `make levels-mismatch` and `make timing-plot` shared the eight cores
+with that run. The whole `make signoff` took 38.6 min there. The table gives the wall time of
+each bench in that `make signoff` run, from the first to the last file of its run folders, with
+every corner and sample of a bench running at once where cores were free; the sharing makes each
+longer than in a run alone.
+
+| Bench            | Runs                             | Wall time |
+|------------------|----------------------------------|-----------|
+| sine             | tt                               | 35.3 min  |
+| levels           | 3 corners, transistors and model | 15.6 min  |
+| power_lp         | tt                               | 10.5 min  |
+| comparator       | 3 corners                        | 8.9 min   |
+| power            | tt                               | 7.1 min   |
+| sampler          | 3 corners                        | 7.0 min   |
+| offset           | 10 samples                       | 6.1 min   |
+| model_dnl        | 60 (20 samples, 3 corners)       | 4.9 min   |
+| model            | 3 corners                        | 4.3 min   |
+| flow             | one                              | 1.2 min   |
+
+The planted faults took 155 s after the rows, most of it the block runs of the model fault at three
+corners. A model run itself is short, so the model benches are bound by their block runs. In runs
+by hand at commit 45020b8 (tt, one thread, beside other runs) the transient block runs with the
+noise deck took 81 s of CPU and the AC solve of a DNL sample 5.9 s, and at commit db3ab3a the model
+took 0.05 s for 8192 frames and 6.6 s for 1.16 million.
 
 The converter decks include `bench/converter.inc`, whose `.option` lines come after the sign-off
 options in the deck that signoff writes and so replace them. Three settings were tried to cut the
@@ -286,12 +405,18 @@ sine run on the drawn array.
 ngspice lowers trtol from 7 to 1 once a circuit holds XSPICE devices, and `xtrtol` puts it back.
 Every stop came with "timestep too small" while a decision resolved, and moved with any small change
 of the settings (varsar10 design failures, section 25). The decks therefore keep the sign-off reltol
-of 1e-4, the 1e-15 gmin and the 0.25 ns step limit.
+of 1e-4 and the 0.25 ns step limit. The redrawn array stopped the sine deck once more at reltol
+1e-4, and 200 Newton iterations a time point (`itl4=200`) carried it through (varsar10 design
+failures, section 32). Mismatch sample 4 of the levels deck then stopped, and gmin of 1e-12 in place
+of 1e-15 carried it through with the same codes (section 34). The frame took 28.5 s in the CI run at
+commit 87b3730 and takes 23.9 s now, but the array changed between the two as well, so the saving
+is not put down to the settings.
 
-## 8. Use
+## 10. Use
 
 The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
-Verilog, KLayout, Magic and Netgen, and the IHP SG13G2 PDK under `PDK_ROOT`. gdstk comes from the
+Verilog, KLayout, Magic, Netgen, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, and the
+IHP SG13G2 PDK under `PDK_ROOT`. gdstk comes from the
 Python packages in `requirements.txt`. Only a `signoff run` that ends with SIGNOFF PASS is
 signed off. A run that ends SIGNOFF OPEN has open items, which `signoff/pending` lists.
 
@@ -308,10 +433,13 @@ make test
 ```
 
 `make tables` regenerates the sizing tables, `make cdac` the DAC netlist and `make gds` the DAC
-layout.
+layout. `make model` builds the model bench, `make flow` runs the logic through the OpenROAD flow
+and prints its slack and violations, and `make timing-plot` draws the frame timing figure of the
+datasheet from a converter run. `make datasheet RUN="..."` fills the datasheet's tables from a
+finished `signoff run`.
 
 Run the block benches at the crossings of the supply, temperature and process ranges that the
-locked corners leave out, and the sixteen levels at the two worst of them (about 15 minutes on two
+locked corners leave out, and the sixteen levels at the two worst of them (about 20 minutes on two
 cores, not in CI):
 
 ```
