@@ -360,12 +360,16 @@ Sample 10 carries the largest offset, and its top level reaches code 1023.
 
 One whole-converter frame takes 23.9 s of CPU at tt on one thread: a copy of the levels deck of
 mismatch sample 4 with the decks' present options (gmin 1e-12, `itl4=200`) took 424 s of CPU for
-its 17.75 frames, timed by hand with `/usr/bin/time` on the deck of commit db3ab3a (varsar10 design
-failures, section 34). The architecture budgets 20 s, so the budget is not met, and
+its 17.75 frames, timed by hand with `/usr/bin/time` on the deck of commit db3ab3a with gmin set to
+1e-12, as the decks of commit 45020b8 have it (varsar10 design failures, section 34). The architecture budgets 20 s, so the budget is not met, and
 `signoff/pending` lists it. The sine bench, which the configuration starts first, binds the
 sign-off run: in `make signoff` at commit 45020b8 it took 35.3 min of wall time for the reset and 65
 frames, while `make crossings`, `make levels-mismatch` and `make timing-plot` shared the eight cores
-with that run. The whole `make signoff` took 38.6 min there. The table gives the wall time of
+with that run. The whole `make signoff` took 38.6 min there. The whole `bash .ci/run` on a fresh
+clone of commit 98f49ea with an empty HOME took 32.1 min (1923 s) and passed: the Python tests took
+35 s, `signoff/cdac.toml` 20 s beside the varsar10 run, and the sine bench, at 28.1 min of wall time
+(25.6 s a frame with the other benches on the cores), bound the rest. Its figures were those of
+`make signoff` at commit 45020b8. The table gives the wall time of
 each bench in that `make signoff` run, from the first to the last file of its run folders, with
 every corner and sample of a bench running at once where cores were free; the sharing makes each
 longer than in a run alone.
