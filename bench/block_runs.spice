@@ -16,9 +16,7 @@ varsar10 block runs: model parameters of sar_core
 
 .include spice/sar_core.spice
 
-* The converter decks' options, so that a slow decision that stops nothing
-* there stops nothing here (bench/converter.inc gives the cause of each).
-.option gmin=1e-12 itl4=200
+.include bench/options.inc
 .include bench/pads.inc
 
 * ---- phase times --------------------------------------------------------------
