@@ -393,8 +393,8 @@ by hand at commit 45020b8 (tt, one thread, beside other runs) the transient bloc
 noise deck took 81 s of CPU and the AC solve of a DNL sample 5.9 s, and at commit db3ab3a the model
 took 0.05 s for 8192 frames and 6.6 s for 1.16 million.
 
-The converter decks include `bench/converter.inc`, whose `.option` lines come after the sign-off
-options in the deck that signoff writes and so replace them. Three settings were tried to cut the
+The converter decks and the block runs include `bench/options.inc`, whose `.option` line comes after
+the sign-off options in the deck that signoff writes and so replaces them. Three settings were tried to cut the
 CPU of a frame, and the table gives what they did. Each saving is from a five-frame copy of the sine
 deck at tt on the schematic DAC (commit ecb13ba, 35.9 s a frame), and each stop is from a CI or
 sine run on the drawn array.
