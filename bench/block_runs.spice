@@ -8,11 +8,12 @@ varsar10 block runs: model parameters of sar_core
 .param lp        = 0
 .param transient = 1
 .param vsample   = 0.9
-.param ramp      = 4m
-.param ramp_evals = 24
-.csparam transient = {transient}
-.csparam tcyc      = {tcyc}
-.csparam ramp_evals = {ramp_evals}
+.param search       = 32m
+.param search_evals = 12
+.csparam transient    = {transient}
+.csparam tcyc         = {tcyc}
+.csparam search       = {search}
+.csparam search_evals = {search_evals}
 
 .include spice/sar_core.spice
 
@@ -20,33 +21,39 @@ varsar10 block runs: model parameters of sar_core
 .include bench/pads.inc
 
 * ---- phase times --------------------------------------------------------------
-* comparator ramp while tracking, two sampled inputs near +-vsample held for
-* ten cycles, then one sample of zero and the group steps
-.param t_ramp   = 40n
-.param t_plus   = {t_ramp + ramp_evals*tcyc + tcyc}
-.param t_minus  = {t_plus + 16*tcyc}
-.param t_zero   = {t_minus + 16*tcyc}
+* comparator offset search while tracking, two sampled inputs near +-vsample
+* held for ten cycles after the first move, then one sample of zero and the
+* group steps
+.param t_search = 40n
+.param t_plus   = {t_search + search_evals*tcyc + tcyc}
+.param t_minus  = {t_plus + 18*tcyc}
+.param t_zero   = {t_minus + 18*tcyc}
 .param t_track  = {5.5*tcyc}
+.param t_first  = 7n
 .param t_steps  = {t_zero + t_track + 20n}
 .param t_move   = 15n
 .param t_end    = {t_steps + 40*t_move + 5n}
+.csparam t_search = {t_search}
 .csparam t_plus  = {t_plus}
 .csparam t_minus = {t_minus}
 .csparam t_zero  = {t_zero}
 .csparam t_track = {t_track}
+.csparam t_first = {t_first}
 .csparam t_steps = {t_steps}
 .csparam t_move  = {t_move}
 .csparam t_end   = {t_end}
 
 * ---- input --------------------------------------------------------------------
-* A slow ramp from -ramp to +ramp across the evaluations, then the two DC
-* inputs and zero.
-VINP vinp_src 0 pwl(0 0.5 {t_ramp} {0.5 - ramp/2} {t_plus - tcyc} {0.5 + ramp/2}
+* The common mode during the offset search, then the two DC inputs and zero.
+* The search steps VSEARCHP and VSEARCHN between evaluations.
+VINP vinp_pwl 0 pwl(0 0.5 {t_plus - tcyc} 0.5
 + {t_plus} {0.5 + vsample/2} {t_minus} {0.5 + vsample/2} {t_minus + 1n} {0.5 - vsample/2}
 + {t_zero} {0.5 - vsample/2} {t_zero + 1n} 0.5)
-VINN vinn_src 0 pwl(0 0.5 {t_ramp} {0.5 + ramp/2} {t_plus - tcyc} {0.5 - ramp/2}
+VINN vinn_pwl 0 pwl(0 0.5 {t_plus - tcyc} 0.5
 + {t_plus} {0.5 - vsample/2} {t_minus} {0.5 - vsample/2} {t_minus + 1n} {0.5 + vsample/2}
 + {t_zero} {0.5 + vsample/2} {t_zero + 1n} 0.5)
+VSEARCHP vinp_src vinp_pwl dc 0
+VSEARCHN vinn_src vinn_pwl dc 0
 
 * ---- logic outputs ------------------------------------------------------------
 * The sources take the place of the logic's bridges and feed the same kit
@@ -57,15 +64,28 @@ VSMP  a_smp  0 pwl(0 0 5n 0 5.1n {vdd}
 + {t_minus + t_track} {vdd} {t_minus + t_track + 0.1n} 0
 + {t_zero} 0 {t_zero + 0.1n} {vdd}
 + {t_zero + t_track} {vdd} {t_zero + t_track + 0.1n} 0)
-VCCLK a_cclk 0 pulse(0 {vdd} {t_ramp} 100p 100p {tcyc/2 - 100p} {tcyc} {ramp_evals})
+VCCLK a_cclk 0 pulse(0 {vdd} {t_search} 100p 100p {tcyc/2 - 100p} {tcyc} {search_evals})
 
-* Each group leaves its tracking state for t_move and returns, P before N,
-* from MA down to C1. High on a driver input puts its bottom plate on VSS.
+* Each held sample makes the first move of a conversion t_first after SMP
+* falls (MA down on the higher side, MB and MG up on the other) and keeps it
+* until the next sample. Then each group leaves its tracking state for t_move
+* and returns, P before N, from MA down to C1. High on a driver input puts
+* its bottom plate on VSS.
 .param tstep = {2*t_move}
-VDP9 a_dp9 0 pulse(0 {vdd} {t_steps + 0*tstep} 100p 100p {t_move - 100p} 1)
-VDN9 a_dn9 0 pulse(0 {vdd} {t_steps + 1*tstep} 100p 100p {t_move - 100p} 1)
-VDP8 a_dp8 0 pulse({vdd} 0 {t_steps + 2*tstep} 100p 100p {t_move - 100p} 1)
-VDN8 a_dn8 0 pulse({vdd} 0 {t_steps + 3*tstep} 100p 100p {t_move - 100p} 1)
+.param move_plus  = {t_plus + t_track + t_first}
+.param move_minus = {t_minus + t_track + t_first}
+VDP9 a_dp9 0 pwl(0 0 {move_plus} 0 {move_plus + 0.1n} {vdd} {t_minus} {vdd} {t_minus + 0.1n} 0
++ {t_steps + 0*tstep} 0 {t_steps + 0*tstep + 0.1n} {vdd} {t_steps + 0*tstep + t_move} {vdd}
++ {t_steps + 0*tstep + t_move + 0.1n} 0)
+VDN9 a_dn9 0 pwl(0 0 {move_minus} 0 {move_minus + 0.1n} {vdd} {t_zero} {vdd} {t_zero + 0.1n} 0
++ {t_steps + 1*tstep} 0 {t_steps + 1*tstep + 0.1n} {vdd} {t_steps + 1*tstep + t_move} {vdd}
++ {t_steps + 1*tstep + t_move + 0.1n} 0)
+VDP8 a_dp8 0 pwl(0 {vdd} {move_minus} {vdd} {move_minus + 0.1n} 0 {t_zero} 0 {t_zero + 0.1n} {vdd}
++ {t_steps + 2*tstep} {vdd} {t_steps + 2*tstep + 0.1n} 0 {t_steps + 2*tstep + t_move} 0
++ {t_steps + 2*tstep + t_move + 0.1n} {vdd})
+VDN8 a_dn8 0 pwl(0 {vdd} {move_plus} {vdd} {move_plus + 0.1n} 0 {t_minus} 0 {t_minus + 0.1n} {vdd}
++ {t_steps + 3*tstep} {vdd} {t_steps + 3*tstep + 0.1n} 0 {t_steps + 3*tstep + t_move} 0
++ {t_steps + 3*tstep + t_move + 0.1n} {vdd})
 VDP7 a_dp7 0 pulse({vdd} 0 {t_steps + 4*tstep} 100p 100p {t_move - 100p} 1)
 VDN7 a_dn7 0 pulse({vdd} 0 {t_steps + 5*tstep} 100p 100p {t_move - 100p} 1)
 VDP6 a_dp6 0 pulse(0 {vdd} {t_steps + 6*tstep} 100p 100p {t_move - 100p} 1)
@@ -151,58 +171,109 @@ end
 alter rref = 10
 
 * ---- transient ---------------------------------------------------------------
+* The comparator offset is found by bisection while the core tracks. The run
+* stops 1 ns after each CCLK fall, takes the held decision and sets the next
+* input, which settles for 14 ns through the sampler before the next rise.
 if transient > 0
   alter rbiasp = 1e18
   alter rbiasn = 1e18
-  save v(xcore.topp) v(xcore.topn) v(cclk) v(outp) v(xcore.smpd) v(smp)
+  save v(xcore.topp) v(xcore.topn) v(cclk) v(outp) v(outn) v(xcore.smpd) v(smp)
+  let evaluation = 1
+  while evaluation <= search_evals
+    let read_at = t_search + (evaluation - 0.5)*tcyc + 1n
+    stop when time = $&read_at
+    let evaluation = evaluation + 1
+  end
   tran 0.5n $&t_end 0 0.25n
+
+  * the vectors of the search belong to the transient's plot
+  let low = -search/2
+  let high = search/2
+  let trial = 0
+  let evaluation = 1
+  while evaluation <= search_evals
+    let last = length(v(outp)) - 1
+    if v(outp)[last] gt v(outn)[last]
+      let high = trial
+    else
+      let low = trial
+    end
+    let trial = (low + high)/2
+    if evaluation = search_evals
+      let trial = 0
+    end
+    let half_trial = trial/2
+    alter vsearchp dc = $&half_trial
+    let half_trial = -trial/2
+    alter vsearchn dc = $&half_trial
+    resume
+    let evaluation = evaluation + 1
+  end
   let vd = v(xcore.topp) - v(xcore.topn)
   let half = vecmax(v(cclk)) / 2
 
-  * comparator: decision and input at each evaluation of the ramp
+  * comparator: input just before each CCLK rise, the decision held at the
+  * fall, and the time from the rise to the latch output where it changed
   let evaluation = 1
-  while evaluation <= ramp_evals
+  let held = v(outp)[0] gt v(outn)[0]
+  let changes = 0
+  while evaluation <= search_evals
     let rise = 0
     let fall = 0
     meas tran rise when v(cclk)=$&half rise=$&evaluation
     meas tran fall when v(cclk)=$&half fall=$&evaluation
-    let at_rise = rise + 1n
+    let before_rise = rise - 0.2n
     let input = 0
-    let decision = 0
-    meas tran input find vd at=$&at_rise
-    meas tran decision find v(outp) at=$&fall
-    echo "ramp $&evaluation = $&input $&decision"
+    let outp_fall = 0
+    let outn_fall = 0
+    meas tran input find vd at=$&before_rise
+    meas tran outp_fall find v(outp) at=$&fall
+    meas tran outn_fall find v(outn) at=$&fall
+    let decision = outp_fall gt outn_fall
+    let delay = 0
+    if decision ne held
+      let changes = changes + 1
+      let changed = 0
+      meas tran changed when v(outp)=$&half cross=$&changes
+      let delay = changed - rise
+    end
+    let held = decision
+    echo "search $&evaluation = $&input $&decision $&delay"
     let evaluation = evaluation + 1
   end
 
-  * held samples after SMPD has fallen, and ten cycles later
-  let smp_fall = t_plus + t_track
-  let smpd_fall = 0
-  let early = 0
-  let late = 0
-  meas tran smpd_fall when v(xcore.smpd)=$&half fall=1 td=$&smp_fall
-  let read_early = smpd_fall + 5n
-  let read_late = read_early + 10*tcyc
-  meas tran early find vd at=$&read_early
-  meas tran late find vd at=$&read_late
-  let delay = smpd_fall - smp_fall
-  echo "held plus = $&early $&late $&delay"
-
-  let smp_fall = t_minus + t_track
-  meas tran smpd_fall when v(xcore.smpd)=$&half fall=1 td=$&smp_fall
-  let read_early = smpd_fall + 5n
-  let read_late = read_early + 10*tcyc
-  meas tran early find vd at=$&read_early
-  meas tran late find vd at=$&read_late
-  let delay = smpd_fall - smp_fall
-  echo "held minus = $&early $&late $&delay"
+  * held samples after SMPD has fallen, then after the first move and ten
+  * cycles later, when the top plates sit near the common mode as they do
+  * through a conversion
+  foreach phase 1 2
+    if $phase = 1
+      let smp_fall = t_plus + t_track
+      set sign = plus
+    else
+      let smp_fall = t_minus + t_track
+      set sign = minus
+    end
+    let smpd_fall = 0
+    let early = 0
+    let moved = 0
+    let late = 0
+    meas tran smpd_fall when v(xcore.smpd)=$&half fall=1 td=$&smp_fall
+    let read_early = smpd_fall + 5n
+    let read_moved = smp_fall + t_first + tcyc
+    let read_late = read_moved + 10*tcyc
+    meas tran early find vd at=$&read_early
+    meas tran moved find vd at=$&read_moved
+    meas tran late find vd at=$&read_late
+    let delay = smpd_fall - smp_fall
+    echo "held $sign = $&early $&moved $&late $&delay"
+  end
 
   let smp_fall = t_zero + t_track
   meas tran smpd_fall when v(xcore.smpd)=$&half fall=1 td=$&smp_fall
   let read_early = smpd_fall + 5n
   meas tran early find vd at=$&read_early
   let delay = smpd_fall - smp_fall
-  echo "held zero = $&early $&early $&delay"
+  echo "held zero = $&early $&delay"
 
   * group steps: differential top plate before and after both edges
   let step = 0

@@ -206,13 +206,13 @@ module sar_core_model (
   // Sampler
   // ---------------------------------------------------------------------------
   // The kT/C draw is kept apart from the held input because the top-plate
-  // gain and droop act on the input alone. A sample is held only at the end
-  // of a tracking phase, so the fall of SMP from X at start-up in Icarus
-  // takes none and leaves the noise stream as it is in Verilator.
+  // gain acts on the input alone. A sample is held only at the end of a
+  // tracking phase, so the fall of SMP from X at start-up in Icarus takes
+  // none and leaves the noise stream as it is in Verilator.
   bit      tracking    = 1'b0;
   real     vin_held    = 0.0;
   real     ktc_held    = 0.0;
-  realtime sample_time = 0.0;
+  real     leak        = 0.0;
 
   always @(posedge smp) tracking = 1'b1;
 
@@ -220,19 +220,18 @@ module sar_core_model (
     tracking    = 1'b0;
     vin_held    = vinp - vinn;
     ktc_held    = noise_on ? ktc_v * gaussian() : 0.0;
-    sample_time = $realtime;
+    leak        = 0.0;
   end
 
   // ---------------------------------------------------------------------------
   // DAC
   // ---------------------------------------------------------------------------
-  // Droop counts whole clock periods since the SMP fall, taken from time,
-  // so decision k of a conversion sees k - 1 periods.
+  // The held charge leaks in proportion to the top-plate difference, so
+  // each decision adds droop_per_cycle of the difference it saw to the leak
+  // of the decisions after it.
   function automatic real top_plate();
-    real periods;
     real vtop;
-    periods = $floor(($realtime - sample_time) / CLOCK_PERIOD);
-    vtop    = gain * vin_held * (1.0 + droop_per_cycle * periods) + offset_v + ktc_held;
+    vtop = gain * vin_held + offset_v + ktc_held + leak;
     for (int group = 0; group < 10; group++) begin
       if (dp[group] != TRACK_STATE[group]) vtop = vtop + weight_p[group];
       if (dn[group] != TRACK_STATE[group]) vtop = vtop + weight_n[group];
@@ -245,9 +244,12 @@ module sar_core_model (
   // ---------------------------------------------------------------------------
   always @(posedge cclk) begin : comparator
     real noise;
+    real vtop;
     bit  decision;
     noise    = noise_on ? cmp_noise_v * gaussian() : 0.0;
-    decision = top_plate() + noise > cmp_offset_v;
+    vtop     = top_plate();
+    decision = vtop + noise > cmp_offset_v;
+    leak     = leak + droop_per_cycle * vtop;
     #(cmp_delay_ns);
     outp = decision;
     outn = !decision;

@@ -17,6 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 AC_HZ = 1e5
 GROUPS = range(9, -1, -1)
+UNITS = 512               # a side, C0 included
 
 # Driver inputs while tracking, as in sar_logic: MA (9) and C7 (6) track at
 # VREF and move to VSS, the others move up from VSS.
@@ -24,8 +25,9 @@ TRACK_STATE = 0b0110111111
 STEP_ORDER = [(side, group) for group in GROUPS for side in "pn"]
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NUMBER = r"[-+0-9.eE]+"
-RAMP_MV = 4.0
-RAMP_EVALS = 24
+SEARCH_MV = 32.0
+SEARCH_EVALS = 12
+RESOLUTION_V = 50e-6
 
 
 class BlockRunError(Exception):
@@ -66,9 +68,9 @@ def flatten(path, overrides=None, seen=()):
     return "\n".join(lines)
 
 
-def wrap(deck, overrides=None):
+def wrap(deck, overrides=None, header=None):
     """The deck behind the corner's models, the cells and the kit's cells."""
-    header = os.environ.get("SIGNOFF_HEADER")
+    header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     pdk = os.environ.get("PDK_ROOT")
     if not header or not netlist:
@@ -88,13 +90,13 @@ def wrap(deck, overrides=None):
     ]) + "\n"
 
 
-def run_deck(deck, name, workdir, overrides=None):
+def run_deck(deck, name, workdir, overrides=None, header=None):
     """Runs one deck with ngspice in workdir and returns its log."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck_path = workdir / f"{name}.sp"
     log_path = workdir / f"{name}.log"
-    deck_path.write_text(wrap(deck, overrides))
+    deck_path.write_text(wrap(deck, overrides, header))
     with open(log_path, "w") as log:
         status = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
@@ -105,6 +107,19 @@ def run_deck(deck, name, workdir, overrides=None):
         if marker in text:
             raise BlockRunError(f"{log_path}: {marker}")
     return text
+
+
+def nominal_header(workdir):
+    """The header of this corner without the kit's mismatch sections."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if not path or not pathlib.Path(path).is_file():
+        raise BlockRunError("SIGNOFF_HEADER must name the corner's header")
+    lines = pathlib.Path(path).read_text().splitlines()
+    nominal = [re.sub(r"_mismatch\s*$", "", line) if line.lower().startswith(".lib") else line
+               for line in lines]
+    out = pathlib.Path(workdir) / "nominal_header.spice"
+    out.write_text("\n".join(nominal) + "\n")
+    return out
 
 
 # ------------------------------------------------------------------------------
@@ -171,36 +186,51 @@ def step_weights(text):
     return weights
 
 
-def comparator_offset(text, evaluations):
-    """Input at which the decisions of the ramp turn from TOPN to TOPP."""
-    inputs, decisions = [], []
-    for evaluation in range(1, evaluations + 1):
-        value, decision = one(text, f"ramp {evaluation}", 2)
-        inputs.append(value)
-        decisions.append(decision)
-    threshold = max(decisions) / 2.0
-    high = [decision > threshold for decision in decisions]
-    if not any(high) or all(high):
-        raise BlockRunError("the comparator ramp never crossed the offset")
-    first = high.index(True)
-    if not all(high[first:]) or any(high[:first]) or first == 0:
-        raise BlockRunError(f"the ramp's decisions are not monotonic: {high}")
-    return (inputs[first - 1] + inputs[first]) / 2.0
+def comparator_search(text, evaluations):
+    """Offset and delay of the comparator from the bisection of the block runs.
+
+    The offset is the middle of the closest pair of inputs decided either way.
+    The delay is the time from the CCLK rise to the change of the held decision,
+    at the evaluation nearest the offset among those that changed it.
+    """
+    rows = [one(text, f"search {evaluation}", 3) for evaluation in range(1, evaluations + 1)]
+    above = [value for value, decision, _ in rows if decision > 0.5]
+    below = [value for value, decision, _ in rows if decision <= 0.5]
+    if not above or not below:
+        raise BlockRunError("the comparator search never crossed the offset")
+    if max(below) >= min(above):
+        raise BlockRunError(f"the comparator decided {max(below):.6g} V low and "
+                            f"{min(above):.6g} V high")
+    if min(above) - max(below) > RESOLUTION_V:
+        raise BlockRunError(f"the comparator search ended {min(above) - max(below):.3g} V wide")
+    offset = (max(below) + min(above)) / 2.0
+    changed = [(abs(value - offset), delay) for value, _, delay in rows if delay > 0]
+    if not changed:
+        raise BlockRunError("no evaluation of the comparator search changed the held decision")
+    return offset, min(changed)[1]
 
 
 def sampling(text, vsample):
-    """Input gain, offset and droop of the held sample."""
-    plus_early, plus_late, _ = one(text, "held plus", 3)
-    minus_early, minus_late, _ = one(text, "held minus", 3)
-    zero, _, release = one(text, "held zero", 3)
+    """Input gain, offset and droop of the held sample.
+
+    The gain and offset are read just after SMPD falls. The held difference
+    leaks in proportion to itself, so the droop is the loss over ten cycles
+    after the first move, a share of the difference then held.
+    """
+    plus_early, plus_moved, plus_late, _ = one(text, "held plus", 4)
+    minus_early, minus_moved, minus_late, _ = one(text, "held minus", 4)
+    zero, release = one(text, "held zero", 2)
     gain = (plus_early - minus_early) / (2.0 * vsample)
-    late = (plus_late - minus_late) / (2.0 * vsample)
     if not 0.9 < gain < 1.1:
         raise BlockRunError(f"input gain {gain:.4f} is no gain of this sampler")
+    drop = (plus_late - plus_moved) - (minus_late - minus_moved)
+    moved = plus_moved - minus_moved
+    if abs(moved) < 0.1 * vsample:
+        raise BlockRunError(f"the first move left {moved:.4g} V on the top plates")
     return {
         "gain": gain,
         "offset_v": (plus_early + minus_early) / 2.0,
-        "droop_per_cycle": (late / gain - 1.0) / 10.0,
+        "droop_per_cycle": drop / moved / 10.0,
         "zero_v": zero,
         "release_ns": release * 1e9,
     }
@@ -209,11 +239,28 @@ def sampling(text, vsample):
 # ------------------------------------------------------------------------------
 # parameter sets
 # ------------------------------------------------------------------------------
-def block_parameters(workdir, transient, noise, vref, temp_c, ramp_mv=RAMP_MV,
-                     ramp_evals=RAMP_EVALS, vsample=0.9):
+def nominal_weights(workdir, vref, temp_c):
+    """Group weights of the AC solve at this corner with no mismatch drawn."""
+    folder = pathlib.Path(workdir) / "nominal"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = run_deck("bench/block_runs.spice", "block_runs", folder, {"transient": 0},
+                    nominal_header(folder))
+    return ac_parameters(text, vref, temp_c)[0]
+
+
+def weight_spread_lsb(weights, nominal):
+    """Largest difference of a group weight from the nominal array, in the
+    nominal array's mean unit weight (one LSB)."""
+    names = [f"weight_p{group}" for group in GROUPS]
+    lsb = sum(abs(nominal[name]) for name in names) / (UNITS - 1)
+    return max(abs(weights[name] - nominal[name]) for name in nominal) / lsb
+
+
+def block_parameters(workdir, transient, noise, vref, temp_c, search_mv=SEARCH_MV,
+                     search_evals=SEARCH_EVALS, vsample=0.9):
     """Parameters of the model and a few reported extras, from the runs."""
-    overrides = {"transient": int(transient), "ramp": f"{ramp_mv}m",
-                 "ramp_evals": ramp_evals, "vsample": vsample}
+    overrides = {"transient": int(transient), "search": f"{search_mv}m",
+                 "search_evals": search_evals, "vsample": vsample}
     text = run_deck("bench/block_runs.spice", "block_runs", workdir, overrides)
     weights, capacitance, ktc = ac_parameters(text, vref, temp_c)
     parameters = {
@@ -230,7 +277,9 @@ def block_parameters(workdir, transient, noise, vref, temp_c, ramp_mv=RAMP_MV,
             parameters[name] = held[name]
         extras["held_zero_v"] = held["zero_v"]
         extras["release_ns"] = held["release_ns"]
-        parameters["cmp_offset_v"] = comparator_offset(text, ramp_evals)
+        offset, delay = comparator_search(text, search_evals)
+        parameters["cmp_offset_v"] = offset
+        parameters["cmp_delay_ns"] = delay * 1e9
     if noise:
         noise_log = run_deck("bench/comparator_noise.spice", "comparator_noise", workdir)
         parameters["cmp_noise_v"] = one(noise_log, "noise_uv", 1)[0] * 1e-6
@@ -249,17 +298,17 @@ def write_parameters(path, parameters, extras, what):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def parameter_file(out, workdir, ac_only, ramp_mv=RAMP_MV, ramp_evals=RAMP_EVALS):
+def parameter_file(out, workdir, ac_only, search_mv=SEARCH_MV, search_evals=SEARCH_EVALS):
     """Block runs at the corner and sample of the environment, as a parameter file."""
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     parameters, extras = block_parameters(workdir, not ac_only, not ac_only, vref, temp_c,
-                                          ramp_mv, ramp_evals)
+                                          search_mv, search_evals)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
     write_parameters(out, parameters, extras, [
         f"block runs at corner {corner}, mismatch seed {seed}, {temp_c:g} C",
-        "weights from the AC solve" if ac_only else
+        "weights from the AC solve, comparator offset 0, delay 3 ns" if ac_only else
         "weights from the transient group steps, noise from the .noise estimate",
     ])
     return parameters
@@ -270,15 +319,15 @@ def main(argv=None):
     parser.add_argument("--out", default=None, help="default: $SIGNOFF_DIR/model.params")
     parser.add_argument("--ac-only", action="store_true",
                         help="weights from the AC solve alone, no transient, no noise")
-    parser.add_argument("--ramp-mv", type=float, default=RAMP_MV,
-                        help="the comparator ramp runs from -ramp to +ramp differential")
-    parser.add_argument("--ramp-evals", type=int, default=RAMP_EVALS)
+    parser.add_argument("--search-mv", type=float, default=SEARCH_MV,
+                        help="the comparator offset is searched for within +-search/2 differential")
+    parser.add_argument("--search-evals", type=int, default=SEARCH_EVALS)
     args = parser.parse_args(argv)
 
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     out = pathlib.Path(args.out) if args.out else workdir / "model.params"
     try:
-        parameter_file(out, workdir, args.ac_only, args.ramp_mv, args.ramp_evals)
+        parameter_file(out, workdir, args.ac_only, args.search_mv, args.search_evals)
     except (BlockRunError, KeyError, ValueError) as error:
         print(f"blockruns: {error}", file=sys.stderr)
         return 1

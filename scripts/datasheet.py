@@ -36,6 +36,7 @@ class Line:
     model: bool = False
     scale: float = 1.0
     unit: str = ""
+    corners: str = ""
 
 
 # ------------------------------------------------------------------------------
@@ -75,13 +76,15 @@ ARRAY = [
     Line("Largest group weight error", "no mismatch", ("weight_error",)),
 ]
 
+# The logic rows run once, and the flow times its own Liberty corners, so
+# their Corners cell names those and not the corner that signoff files them at.
 LOGIC = [
-    Line("Failed checks of the logic bench", "Verilator", ("logic_bench",)),
-    Line("Unknown outputs after reset", "Icarus", ("logic_reset",)),
+    Line("Failed checks of the logic bench", "Verilator", ("logic_bench",), corners="none"),
+    Line("Unknown outputs after reset", "Icarus", ("logic_reset",), corners="none"),
     Line("d_cosim wrapper errors", "fixed pattern in ngspice", ("cosim_wrapper",)),
-    Line("Setup slack", "routed, slow and fast, 5% derate", ("flow_setup",)),
-    Line("Hold slack", "routed, slow and fast, 5% derate", ("flow_hold",)),
-    Line("Router violations", "routed", ("flow_drc",)),
+    Line("Setup slack", "routed, 5% derate", ("flow_setup",), corners="slow and fast Liberty"),
+    Line("Hold slack", "routed, 5% derate", ("flow_hold",), corners="slow and fast Liberty"),
+    Line("Router violations", "routed", ("flow_drc",), corners="none"),
 ]
 
 POWER_MODES = [
@@ -260,7 +263,7 @@ def figures(line, values, specs, folder):
     low, typical, high = summary(entries)
     unit = line.unit or entries[0][2]
     scaled = [None if value is None else value * line.scale for value in (low, typical, high)]
-    return [coverage(entries)] + [number(value) for value in scaled] + [
+    return [line.corners or coverage(entries)] + [number(value) for value in scaled] + [
         unit, limit(line, specs), source(line, entries, folder, specs)]
 
 

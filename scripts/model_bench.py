@@ -80,8 +80,16 @@ def sine_bench(workdir):
 
 
 def density_bench(workdir):
-    params, _ = parameters(workdir, ac_only=True)
+    params, values = parameters(workdir, ac_only=True)
     print("model: weights from the AC solve, noise off")
+
+    # A sample that drew no mismatch would pass as one more array.
+    nominal = blockruns.nominal_weights(workdir, float(os.environ.get("SIGNOFF_VREF", "1.0")),
+                                        float(os.environ["SIGNOFF_TEMP"]))
+    spread = blockruns.weight_spread_lsb(values, nominal)
+    print(f"weight_spread_lsb = {spread:.4f}")
+    if spread < 1e-6:
+        raise BenchError("the weights equal those of the nominal array, so no mismatch was drawn")
     frames = int(HITS_PER_CODE * codecheck.CODES * RAMP_SPAN)
     codes = run_model(params, workdir / "ramp.codes", stimulus="ramp",
                       frames=frames, span=RAMP_SPAN, noise=0, seed=NOISE_SEED)

@@ -55,10 +55,10 @@ def test_ktc_of_two_plates_at_temperature():
 
 def test_ac_from_the_tt_run():
     weights, capacitance, ktc = blockruns.ac_parameters(TT_LOG, 1.0, 27.0)
-    assert weights["weight_p9"] == pytest.approx(-0.24646, abs=2e-5)
-    assert weights["weight_n0"] == pytest.approx(-0.001971, abs=2e-6)
-    assert capacitance["topn"] == pytest.approx(3.284e-12, rel=1e-3)
-    assert ktc == pytest.approx(50.2e-6, rel=0.01)
+    assert weights["weight_p9"] == pytest.approx(-0.24709, abs=2e-5)
+    assert weights["weight_n0"] == pytest.approx(-0.001936, abs=2e-6)
+    assert capacitance["topn"] == pytest.approx(3.312e-12, rel=1e-3)
+    assert ktc == pytest.approx(50.0e-6, rel=0.01)
 
 
 def test_missing_ac_line_fails():
@@ -88,9 +88,9 @@ def test_step_weights_average_both_edges():
 
 def test_step_weights_of_the_tt_run():
     weights = blockruns.step_weights(TT_LOG)
-    assert weights["weight_p9"] == pytest.approx(-0.246465, abs=2e-6)
-    assert weights["weight_n7"] == pytest.approx(-0.246479, abs=2e-6)
-    assert weights["weight_p0"] == pytest.approx(0.001971, abs=2e-6)
+    assert weights["weight_p9"] == pytest.approx(-0.247096, abs=2e-6)
+    assert weights["weight_n7"] == pytest.approx(-0.247106, abs=2e-6)
+    assert weights["weight_p0"] == pytest.approx(0.001936, abs=2e-6)
 
 
 def test_a_missing_step_fails():
@@ -99,60 +99,115 @@ def test_a_missing_step_fails():
         blockruns.step_weights(text)
 
 
-def ramp(offset, count=24, start=-0.004, pitch=0.00033):
-    return "\n".join(
-        f"ramp {k} = {start + (k - 1) * pitch} {1.2 if start + (k - 1) * pitch > offset else 0.0}"
-        for k in range(1, count + 1))
+def search(offset, count=12, span=0.032, delays=None):
+    """Log lines of a bisection for a comparator whose threshold is `offset`."""
+    low, high, trial, held, lines = -span / 2, span / 2, 0.0, False, []
+    for evaluation in range(1, count + 1):
+        decision = trial > offset
+        delay = 0.0
+        if decision != held:
+            delay = (delays or {}).get(evaluation, 3e-9 + 1e-10 * evaluation)
+        lines.append(f"search {evaluation} = {trial} {int(decision)} {delay}")
+        held = decision
+        low, high = (low, trial) if decision else (trial, high)
+        trial = (low + high) / 2
+    return "\n".join(lines) + "\n"
 
 
-@pytest.mark.parametrize("offset", [-0.0021, 0.0, 0.0015])
-def test_comparator_offset_within_half_a_ramp_step(offset):
-    assert blockruns.comparator_offset(ramp(offset), 24) == pytest.approx(offset, abs=0.00017)
+@pytest.mark.parametrize("offset", [-0.0091, -0.0021, 0.0, 0.00017, 0.0123])
+def test_comparator_offset_within_the_last_step(offset):
+    found, _ = blockruns.comparator_search(search(offset), 12)
+    assert found == pytest.approx(offset, abs=0.032 / 2 ** 12)
 
 
-def test_comparator_offset_of_the_tt_run():
-    assert blockruns.comparator_offset(TT_LOG, 24) == pytest.approx(0.000158, abs=1e-6)
+def test_comparator_delay_nearest_the_offset():
+    # The threshold lies at 0.1 mV, so evaluation 2 (8 mV) changes the
+    # decision far from it and the last change lies nearest.
+    text = search(0.0001)
+    changes = [line for line in text.splitlines() if not line.endswith(" 0.0")]
+    nearest = changes[-1].split()
+    _, delay = blockruns.comparator_search(text, 12)
+    assert delay == pytest.approx(float(nearest[-1]))
+    slow = search(0.0001, delays={2: 9e-9})
+    assert blockruns.comparator_search(slow, 12)[1] == pytest.approx(delay)
 
 
-def test_ramp_that_never_flips_fails():
+def test_comparator_search_of_the_tt_run():
+    offset, delay = blockruns.comparator_search(TT_LOG, 12)
+    assert offset == pytest.approx(-11.73e-6, abs=0.01e-6)
+    assert delay == pytest.approx(2.775e-9, abs=1e-12)
+
+
+def test_search_that_never_crosses_fails():
+    with pytest.raises(blockruns.BlockRunError, match="never crossed"):
+        blockruns.comparator_search(search(0.02), 12)
+
+
+def test_search_too_short_fails():
+    with pytest.raises(blockruns.BlockRunError, match="wide"):
+        blockruns.comparator_search(search(0.0003, count=6), 6)
+
+
+def test_search_with_decisions_out_of_order_fails():
+    text = search(0.0)
+    lines = text.splitlines()
+    value = lines[2].split()[3]
+    lines[2] = f"search 3 = {value} 0 3e-9"
+    with pytest.raises(blockruns.BlockRunError, match="decided"):
+        blockruns.comparator_search("\n".join(lines), 12)
+
+
+def test_garbled_search_line_fails():
+    text = search(0.0).replace("search 4 =", "search 4 = x")
     with pytest.raises(blockruns.BlockRunError):
-        blockruns.comparator_offset(ramp(0.01), 24)
-
-
-def test_ramp_with_decisions_out_of_order_fails():
-    text = ramp(0.0).replace("ramp 3 = -0.00334 0.0", "ramp 3 = -0.00334 1.2")
-    assert "ramp 3 = -0.00334 1.2" in text
-    with pytest.raises(blockruns.BlockRunError):
-        blockruns.comparator_offset(text, 24)
+        blockruns.comparator_search(text, 12)
 
 
 def test_sampling_gain_offset_and_droop():
-    text = ("held plus = 0.9010 0.9001 1e-9\n"
-            "held minus = -0.8990 -0.8981 1e-9\n"
-            "held zero = 0.001 0.001 1e-9\n")
+    # 0.4 V held after the first move loses 0.4 mV over ten cycles on each side
+    text = ("held plus = 0.9010 0.4010 0.4006 1e-9\n"
+            "held minus = -0.8990 -0.3990 -0.3986 1e-9\n"
+            "held zero = 0.001 1e-9\n")
     held = blockruns.sampling(text, 0.9)
     assert held["gain"] == pytest.approx(1.0)
     assert held["offset_v"] == pytest.approx(0.001)
     assert held["droop_per_cycle"] == pytest.approx(-1e-4)
+    assert held["release_ns"] == pytest.approx(1.0)
+
+
+def test_droop_of_a_growing_difference_is_positive():
+    text = ("held plus = 0.9 0.4 0.4008 1e-9\n"
+            "held minus = -0.9 -0.4 -0.4008 1e-9\n"
+            "held zero = 0 1e-9\n")
+    assert blockruns.sampling(text, 0.9)["droop_per_cycle"] == pytest.approx(2e-4)
 
 
 def test_sampling_with_swapped_inputs_fails():
-    text = ("held plus = -0.8876 -0.8875 1e-9\n"
-            "held minus = 0.8876 0.8875 1e-9\n"
-            "held zero = 0 0 1e-9\n")
+    text = ("held plus = -0.8876 -0.39 -0.39 1e-9\n"
+            "held minus = 0.8876 0.39 0.39 1e-9\n"
+            "held zero = 0 1e-9\n")
     with pytest.raises(blockruns.BlockRunError):
+        blockruns.sampling(text, 0.9)
+
+
+def test_sampling_without_the_first_move_fails():
+    text = ("held plus = 0.9 0.0 0.0 1e-9\n"
+            "held minus = -0.9 0.0 0.0 1e-9\n"
+            "held zero = 0 1e-9\n")
+    with pytest.raises(blockruns.BlockRunError, match="first move"):
         blockruns.sampling(text, 0.9)
 
 
 def test_sampling_of_the_tt_run():
     held = blockruns.sampling(TT_LOG, 0.9)
-    assert held["gain"] == pytest.approx(0.98620, abs=1e-5)
+    assert held["gain"] == pytest.approx(0.98818, abs=1e-5)
+    assert held["droop_per_cycle"] == pytest.approx(-4.81e-6, abs=0.01e-6)
     assert held["release_ns"] == pytest.approx(0.97, abs=0.01)
 
 
 def test_a_line_printed_twice_fails():
     with pytest.raises(blockruns.BlockRunError):
-        blockruns.sampling(TT_LOG + "held plus = 0.9 0.9 1e-9\n", 0.9)
+        blockruns.sampling(TT_LOG + "held plus = 0.9 0.4 0.4 1e-9\n", 0.9)
 
 
 # ------------------------------------------------------------------------------
@@ -178,3 +233,43 @@ def test_wrap_needs_the_signoff_files(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(blockruns.BlockRunError):
         blockruns.wrap("bench/block_runs.spice")
+
+
+# ------------------------------------------------------------------------------
+# mismatch draws
+# ------------------------------------------------------------------------------
+IDEAL_WEIGHTS = {f"weight_{side}{group}": sign * units / 512
+                 for side, sign in (("p", 1.0), ("n", -1.0))
+                 for group, units in zip(blockruns.GROUPS, (128, 128, 128, 64, 32, 16, 8, 4, 2, 1))}
+
+
+def test_weight_spread_in_lsb():
+    assert blockruns.weight_spread_lsb(dict(IDEAL_WEIGHTS), IDEAL_WEIGHTS) == 0.0
+    drawn = dict(IDEAL_WEIGHTS, weight_p9=IDEAL_WEIGHTS["weight_p9"] + 0.5 / 512)
+    assert blockruns.weight_spread_lsb(drawn, IDEAL_WEIGHTS) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.1), (-0.1, 0.3)])
+def test_weight_spread_takes_the_largest_in_either_order(first, second):
+    drawn = dict(IDEAL_WEIGHTS)
+    drawn["weight_n7"] += first / 512
+    drawn["weight_p2"] += second / 512
+    assert blockruns.weight_spread_lsb(drawn, IDEAL_WEIGHTS) == pytest.approx(0.3)
+
+
+def test_nominal_header_drops_the_mismatch_sections(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_ff_mismatch\n"
+                      ".lib /kit/cornerCAP.lib cap_bcs_mismatch\n"
+                      ".lib /kit/cornerDIO.lib dio_ff\n"
+                      ".option seed=3 reltol=1e-4\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    lines = blockruns.nominal_header(tmp_path).read_text().splitlines()
+    assert lines == [".lib /kit/cornerMOSlv.lib mos_ff", ".lib /kit/cornerCAP.lib cap_bcs",
+                     ".lib /kit/cornerDIO.lib dio_ff", ".option seed=3 reltol=1e-4"]
+
+
+def test_nominal_header_needs_the_header(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.nominal_header(tmp_path)

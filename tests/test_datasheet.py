@@ -97,6 +97,14 @@ def test_source_of_logic_and_model_rows():
     assert datasheet.source(model, values["sine_sndr"], RUN, specs()) == "model"
 
 
+def test_flow_rows_name_the_liberty_corners():
+    setup = next(line for line in datasheet.LOGIC if line.rows == ("flow_setup",))
+    values = {"flow_setup": [("tt", 0.4, "ns", "configured")]}
+    cells = datasheet.figures(setup, values, specs(), RUN)
+    assert cells[0] == "slow and fast Liberty"
+    assert cells[2] == "0.4"
+
+
 def test_unknown_netlist_of_a_bench_fails(tmp_path):
     values = datasheet.read_values(RUN / "spec" / "values.csv")
     line = Line("INL", "", ("levels_inl",))

@@ -72,15 +72,16 @@ def ideal_code(vin):
 def reference_code(vin, values):
     moved_p, moved_n = set(), set()
     code = 0
+    leak = 0.0
     for step in range(10):
-        vtop = values["gain"] * held(vin) * (1.0 + values["droop_per_cycle"] * step)
-        vtop = vtop + values["offset_v"] + 0.0
+        vtop = values["gain"] * held(vin) + values["offset_v"] + 0.0 + leak
         for group in range(10):
             if group in moved_p:
                 vtop = vtop + values[f"weight_p{group}"]
             if group in moved_n:
                 vtop = vtop + values[f"weight_n{group}"]
         decision = vtop > values["cmp_offset_v"]
+        leak = leak + values["droop_per_cycle"] * vtop
         code = (code << 1) | decision
         higher, lower = (moved_p, moved_n) if decision else (moved_n, moved_p)
         if step == 0:
