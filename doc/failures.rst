@@ -634,3 +634,42 @@ Fix
    offset decks of ``make signoff`` at commit db3ab3a ran through, sample 5
    of section 16 among them, and gave the same ten codes. A leak of 1e-12 S
    takes 0.05 uV from a top plate over the hold, far under an LSB.
+
+35. Model and transistors one code apart at tt
+==============================================
+
+Seen
+   The levels bench at tt gave the model 208 and 343 against the
+   transistors' 207 and 342 at -0.594 V and -0.33 V, a model agreement of
+   1 LSB (``make signoff`` at commit 45020b8, and again by hand at commit
+   8fe638f).
+
+Cause
+   A copy of the levels deck of commit 8fe638f that wrote the top plates
+   showed the transistors' top-plate difference just before each CCLK rise
+   within 0.05 mV of the model's at every evaluation of the sixteen levels.
+   Two parameters moved the model by more than the margins of those two
+   levels. At -0.594 V the model's sixth decision lay 0.015 mV above the
+   comparator offset of -0.174 mV, which had been read 1 ns after the CCLK
+   rise, inside the kickback, on a ramp of 0.33 mV steps. A bisection of
+   the input just before the rise gives -0.012 mV. At -0.33 V the tenth
+   decision lay 0.169 mV above that offset, and the model's top plate had
+   drifted from the transistors' by 5 uV a cycle at full scale. The model
+   took a droop of -4.67 ppm a cycle on the input from a sample held at
+   +-0.9 V with the DAC in its tracking state. There the cross dummy of one
+   side has 0.9 V across it and the main switch of the other side none, so
+   the held difference leaks. Through a conversion the plates sit near the
+   common mode, both devices leak alike, and the held difference droops in
+   proportion to itself: the block runs lost 41 uV over ten cycles at
+   0.889 V without a move and 19 uV at 0.395 V after the first move.
+
+Fix
+   The block runs find the offset by bisection over +-16 mV in twelve
+   evaluations, each read 0.2 ns before the CCLK rise, and take the
+   comparator delay from the CCLK rise to the latch output at the change
+   of decision nearest the offset (2.78 ns at tt). The droop is read over
+   ten cycles after the first move of a conversion, and the model applies
+   it to the held top-plate difference at each decision. The levels bench
+   at tt then gave the same sixteen codes on model and transistors (run by
+   hand at commit 3bfcb6e, schematic sampler and comparator). The -0.33 V
+   level still lies 0.006 mV from a decision threshold in the model.

@@ -59,6 +59,8 @@ def print_parameters(values):
     print(f"model_gain = {values['gain']:.6f}")
     print(f"model_offset_mv = {values['offset_v'] * 1e3:.4f}")
     print(f"model_cmp_offset_mv = {values['cmp_offset_v'] * 1e3:.4f}")
+    print(f"model_cmp_delay_ns = {values['cmp_delay_ns']:.3f}")
+    print(f"model_droop_per_cycle_ppm = {values['droop_per_cycle'] * 1e6:.3f}")
     if values["cmp_noise_v"] > 0:
         print("model: comparator noise is the .noise estimate of comparator_noise.spice")
         print(f"model_noise_uv = {values['cmp_noise_v'] * 1e6:.1f}")
