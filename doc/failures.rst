@@ -671,5 +671,7 @@ Fix
    ten cycles after the first move of a conversion, and the model applies
    it to the held top-plate difference at each decision. The levels bench
    at tt then gave the same sixteen codes on model and transistors (run by
-   hand at commit 3bfcb6e, schematic sampler and comparator). The -0.33 V
-   level still lies 0.006 mV from a decision threshold in the model.
+   hand at commit 3bfcb6e, schematic sampler and comparator). The model
+   equations worked in Python with the parameters of that run put the
+   -0.33 V level 0.006 mV from a decision threshold, so the agreement at
+   that level has no margin.
