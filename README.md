@@ -264,14 +264,17 @@ check of the sign-off.
 ## 6. Model
 
 `rtl/sar_core_model.sv` is a real-number SystemVerilog model of sar_core (sampler, DAC, comparator
-and SR latch), driven by the unchanged `rtl/sar_logic.sv`. The held top-plate difference is
+and SR latch), driven by the unchanged `rtl/sar_logic.sv`. At decision k the held top-plate
+difference is
 
-    vtop = gain * vin * (1 + droop_per_cycle * n) + offset_v + ktc + sum of the moved group weights
+    vtop(k) = gain * vin + offset_v + ktc + sum of the moved group weights + leak(k)
+    leak(k) = droop_per_cycle * (vtop(1) + ... + vtop(k - 1))
 
-where vin is the differential input when SMP falls, n the number of clock periods since then and
-ktc one Gaussian draw of the sampled kT/C of both top plates. At each CCLK rise the model sets OUTP
-when vtop plus a Gaussian draw of the comparator noise exceeds the comparator offset, and holds the
-decision until the next evaluation. Noise comes from a seeded generator that gives the same stream
+where vin is the differential input when SMP falls and ktc one Gaussian draw of the sampled kT/C of
+both top plates. The held charge leaks in proportion to the top-plate difference, so the leak of
+each period follows the difference held in it. At each CCLK rise the model sets OUTP, cmp_delay_ns
+later, when vtop plus a Gaussian draw of the comparator noise exceeds the comparator offset, and
+holds the decision until the next evaluation. Noise comes from a seeded generator that gives the same stream
 in Verilator and Icarus. `make model` builds the bench top `bench/model/sar_model_bench.sv` with
 Verilator. A run of 1.16 million frames took 6.6 s of CPU (a run by hand at commit db3ab3a).
 
@@ -283,8 +286,10 @@ it simulates the extracted array. The table gives what each run provides.
 | Parameter              | Block run                                                                |
 |------------------------|--------------------------------------------------------------------------|
 | group weights          | each group stepped out of its tracking state and back, 15 ns a step     |
-| gain, offset, droop    | sampling runs at +0.9 V and -0.9 V with real SMP and SMPD edges, read 5 ns after SMPD falls and ten cycles later |
-| comparator offset      | 24 evaluations on a ramp from -4 mV to +4 mV while tracking             |
+| gain, offset           | sampling runs at +0.9 V and -0.9 V with real SMP and SMPD edges, read 5 ns after SMPD falls |
+| droop                  | the same samples after the first move of a conversion, over ten cycles, as a share of the held difference |
+| comparator offset      | bisection over +-16 mV in twelve evaluations while tracking, each input read 0.2 ns before the CCLK rise |
+| comparator delay       | CCLK rise to the latch output, at the change of decision nearest the offset |
 | comparator noise       | `bench/comparator_noise.spice` (.noise estimate)                         |
 | kT/C                   | top-plate capacitance from an AC solve in the hold state                 |
 | weights of a DNL array | the same AC solve, a unit current into each bottom plate               |
@@ -296,7 +301,10 @@ that commit and the schematics of the other blocks. The three model benches of `
 own block runs. `model` converts a -0.5 dBFS sine of 4093 cycles in 8192 samples (999.3 kHz) with
 noise on. `model_dnl` runs a ramp to 1.03 times full scale in 1.16 million frames (1,100 hits a code
 on average) with noise off, on twenty mismatch samples at every corner, and leaves out the two end
-codes. The `levels` bench converts the sixteen levels on the transistors and then on the model with
+codes. Each sample also solves the nominal array at its corner (the kit's sections without
+mismatch) and prints the largest difference of a group weight from it in LSB (weight_spread_lsb),
+and fails when that is zero, because such a sample drew no mismatch. The DNL samples run with gain
+1.0, no droop and no comparator offset, which the AC solve does not give. The `levels` bench converts the sixteen levels on the transistors and then on the model with
 noise off, and prints the worst code difference. The measurement code is `scripts/modelcheck.py`.
 
 ## 7. Logic flow
