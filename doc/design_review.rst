@@ -15,7 +15,8 @@ failing case worked by hand. The plan was fixed before design work started,
 and no requirement was eased. A second reading of the plan added findings C1
 and C2, and building the logic found C3. A reading of the first version's
 netlists, benches and a converter waveform added R11 to R13, and a reading of
-the updated plan added R14 to R20. "Covered by" names the bench or run that
+the updated plan added R14 to R20, and a review of the built specification
+added R21 to R28. "Covered by" names the bench or run that
 exercises the fix, or says that the covering part is not built yet.
 
 2. Findings
@@ -214,3 +215,67 @@ The table lists every finding with its severity, the fix and its cover.
        45020b8, 40 mV ramp) gave a comparator offset of 9.12 mV, 4.7 LSB,
        and the offset bench of ``make signoff`` at that commit a code of
        507 at zero input (design failures, section 27)
+   * - R21
+     - The model agreement is met with no margin, 1 LSB at tt. The
+       comparator offset was read 1 ns after the CCLK rise, inside the
+       kickback, on 0.33 mV steps, and the comparator delay was a fixed
+       3.0 ns.
+     - serious
+     - The block runs find the offset by bisection, each input read 0.2 ns
+       before the CCLK rise, to 0.008 mV, and take the delay from the CCLK
+       rise to the latch output nearest the offset. The droop is read after
+       the first move and modelled on the held difference. The cause of
+       the tt difference is recorded (design failures, section 35).
+     - model_agreement row at every corner; ``tests/test_blockruns.py``
+       (bisection, delay and droop readings)
+   * - R22
+     - The twenty DNL arrays run with gain 1.0 and no droop, and nothing
+       shows that a sample drew any mismatch.
+     - serious
+     - Each sample solves the nominal array at its corner as well, prints
+       its largest group-weight difference from it and fails at zero. The
+       droop's share of the DNL is stated in the datasheet.
+     - model_dnl bench (weight_spread_lsb); datasheet, section 6
+   * - R23
+     - The common centroid is checked only on the placement table, so a
+       swap of two via stacks passes DRC, LVS and every drawing test.
+     - serious
+     - The groups are traced from the built GDS and checked against the
+       extracted netlist, and a row holds the largest centroid distance.
+     - centroid_offset row of ``signoff/cdac.toml`` (at most 1 nm) with the
+       fault ``tests/faults/cdac_stack_swap.patch``, which LVS does not see;
+       ``tests/test_trace_cdac.py``
+   * - R24
+     - The comparator noise deck loads its inputs with 2.36 pF, not the
+       3.3 pF of the drawn array.
+     - minor
+     - The deck takes the array's top-plate capacitance.
+     - comparator_noise row
+   * - R25
+     - The sampler bench builds the core by hand and repeats its SMPD chain
+       and latch.
+     - minor
+     - The bench instantiates sar_core.
+     - sampler rows of ``signoff/varsar10.toml`` and ``signoff/sampler.toml``
+   * - R26
+     - The MSB groups see unequal row-end edges, which give the largest
+       systematic weight error (MB, -0.064 LSB at tt).
+     - minor
+     - None needed at a quarter of the 0.25 LSB row.
+     - weight_error row of ``signoff/cdac.toml``
+   * - R27
+     - One typical capacitance-only extraction serves every corner, and only
+       the MIM devices follow the cap corner.
+     - minor
+     - Stated in the README, section 4.
+     - settling_fullscale rows at every corner and both temperatures
+   * - R28
+     - Only the DAC is drawn, so no figure covers the sampler's gate wiring,
+       the comparator's input pair or the drivers' VREF wiring.
+     - serious
+     - The sampler and the comparator are drawn, each with its own analog
+       configuration, and every converter bench simulates their
+       extractions. The drivers and sar_core are drawn next.
+     - ``signoff/sampler.toml``, ``signoff/comparator.toml`` and every
+       bench of ``signoff/varsar10.toml``; the drivers and sar_core are not
+       drawn yet (``signoff/pending``)
