@@ -15,6 +15,10 @@ XMT   TAIL CCLK VSS  VSS  sg13_lv_nmos w=0.5u l=1u    ng=1  $ long tail limits 2
 XMIP  DP   INP  TAIL VSS  sg13_lv_nmos w=4u   l=0.3u  ng=4  $ Vth 0.42 V at ss_cold, 0.53 V at L 0.13. 3.5 uA/um gives gm/ID 16 at tt
 XMIN  DN   INN  TAIL VSS  sg13_lv_nmos w=4u   l=0.3u  ng=4  $ gate load 6 fF while integrating and 4 fF in reset, wire included
 
+* dummy fingers at the ends of the rows, off
+XMDP  DP   VSS  VSS  VSS  sg13_lv_nmos w=2u   l=0.3u  ng=2  $ shares diffusion with the outer XMIP fingers
+XMDN  DN   VSS  VSS  VSS  sg13_lv_nmos w=2u   l=0.3u  ng=2
+
 * precharge
 XMPP  DP   CCLK VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1  $ 7.5 kOhm at ss_cold, tau 0.2 ns on DP, little drain load
 XMPN  DN   CCLK VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1  $ same
@@ -26,10 +30,6 @@ XMPN  DN   CCLK VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1  $ same
 XCP   DP   VSS  cap_cmim w=3.5u l=3.5u                       $ 19 fF, about 28 fF on DP with devices and wire
 XCN   DN   VSS  cap_cmim w=3.5u l=3.5u                       $ same on DN
 
-* estimated wire loads
-CWT   TAIL VSS 1f
-CWP   DP   VSS 2f
-CWN   DN   VSS 2f
 .ends sar_comparator_stage1
 
 * ------------------------------------------------------------------------------
@@ -65,14 +65,6 @@ XMB1NP BN   LN  VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u ng=1
 XMB2NN OUTN BN  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1
 XMB2NP OUTN BN  VDDA VDDA sg13_lv_pmos w=0.9u  l=0.13u ng=1
 
-* estimated wire loads
-CWT   TAIL VSS 1f
-CWLP  LP   VSS 1f
-CWLN  LN   VSS 1f
-CWBP  BP   VSS 1f
-CWBN  BN   VSS 1f
-CWP   OUTP VSS 3f
-CWN   OUTN VSS 3f
 .ends sar_comparator_latch
 
 * ------------------------------------------------------------------------------
@@ -86,8 +78,4 @@ XS2   DP DN CLKB OUTP OUTN VDDA VSS sar_comparator_latch
 XMCN  CLKB CCLK VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 $ drives only the latch tail gate, about 3 fF
 XMCP  CLKB CCLK VDDA VDDA sg13_lv_pmos w=0.45u l=0.13u ng=1
 
-* estimated wire loads
-CWC   CLKB VSS 1f
-CWIP  INP  VSS 1f
-CWIN  INN  VSS 1f
 .ends sar_comparator
