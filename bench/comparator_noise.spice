@@ -22,8 +22,9 @@ RDDA   SUPA  VDDA 1
 VCLK   CKSRC VSS pulse(0 {vdd} 2n 100p 100p {period/2-100p} {period})
 RCLK   CKSRC CKIN 50
 XBUF   CCLK  CKIN VDDA VSS sg13g2_buf_2
-CTOPP  INP   VSS 2.36p
-CTOPN  INN   VSS 2.36p
+* extracted array at tt: 3.28 pF of units and 36 fF of wiring, sampler and comparator
+CTOPP  INP   VSS 3.32p
+CTOPN  INN   VSS 3.32p
 XDUT   INP INN CCLK OUTP OUTN VDDA VSS sar_comparator
 XNORP  QN OUTP Q  VDDD VSS sg13g2_nor2_1
 XNORN  Q  OUTN QN VDDD VSS sg13g2_nor2_1
@@ -35,13 +36,16 @@ XTH  TINPH TINNH CCLKH OUTPH OUTNH VDDA VDDD 0 timing_case
 .ic v(TINPH)={cm_high+overdrive/2} v(TINNH)={cm_high-overdrive/2}
 
 * ------------------------------------------------------------------------------
-* noise: first stage with the tail on and the drains held by inductors
+* noise: whole comparator with CCLK high and DP and DN held by inductors
 * ------------------------------------------------------------------------------
-* The inductors hold the drains at DC and are open at the frequencies that
+* The inductors hold DP and DN at DC and are open at the frequencies that
 * count. Output noise and gain see the same drain impedance, so the
 * input-referred noise does not depend on the inductor value. The hold voltage
-* of 0.75 VDDA is the middle of the drop that the window covers.
-.subckt noise_case INP DP DN VDDA VSS params: cm=0.5
+* of 0.75 VDDA is the middle of the drop that the window covers. The inductors
+* reach the inner nets of the comparator by name (xdut.dp), so the same deck
+* holds the schematic and the extraction. The latch sees DP and DN only at the
+* gates of its reset devices and adds no noise to them.
+.subckt noise_case INP OUTP OUTN VDDA VSS params: cm=0.5
 VIN    INSRC VSS dc {cm} ac 1
 RIN    INSRC INP 100
 VREFN  RNSRC VSS dc {cm}
@@ -49,13 +53,13 @@ RINN   RNSRC INN 100
 VCLK   CKSRC VSS dc {vdd}
 RCLK   CKSRC CCLK 50
 VHOLD  HOLD  VSS dc {hold}
-LHP    HOLD  DP  1m
-LHN    HOLD  DN  1m
-XS1    INP INN CCLK DP DN VDDA VSS sar_comparator_stage1
+LHP    HOLD  xdut.dp  1m
+LHN    HOLD  xdut.dn  1m
+XDUT   INP INN CCLK OUTP OUTN VDDA VSS sar_comparator
 .ends noise_case
 
-XNL  NINPL NDPL NDNL VDDA 0 noise_case cm={cm_low}
-XNH  NINPH NDPH NDNH VDDA 0 noise_case cm={cm_high}
+XNL  NINPL NOUTPL NOUTNL VDDA 0 noise_case cm={cm_low}
+XNH  NINPH NOUTPH NOUTNH VDDA 0 noise_case cm={cm_high}
 
 .control
 set num_threads=1
@@ -79,10 +83,10 @@ let fmaxh = 1/(2*tinth)
 * Noise below 30 kHz moves slower than a 64-sample record and is counted as
 * offset, not noise.
 save all
-noise v(ndpl,ndnl) v.xnl.vin dec 20 30k $&fmaxl
+noise v(xnl.xdut.dp,xnl.xdut.dn) v.xnl.vin dec 20 30k $&fmaxl
 setplot tran1
 let sigmal = noise2.inoise_total
-noise v(ndph,ndnh) v.xnh.vin dec 20 30k $&fmaxh
+noise v(xnh.xdut.dp,xnh.xdut.dn) v.xnh.vin dec 20 30k $&fmaxh
 setplot tran1
 let sigmah = noise4.inoise_total
 
