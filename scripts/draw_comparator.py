@@ -67,6 +67,7 @@ INP_JOIN_X   = -3.6
 INN_JOIN_X   = -4.2
 RING_INNER   = 2.95
 RING_WIDTH   = 0.36
+RING_STACK_X = 2.9        # VSS of the ring up to the MIM plate, clear of DP
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 
@@ -239,6 +240,7 @@ TOP_EDGE     = 5.0
 
 TAIL_X       = 4.44       # XMT, first-stage tail
 NPAIR_X      = 6.3        # XMLPN and XMLNN
+LATCH_NMOS_L = 0.13
 PPAIR_X      = 8.9        # XMLPP and XMLNP
 LATCH_TAIL_X = 10.94
 CLOCK_P_X    = 12.605     # XMCP
@@ -253,10 +255,11 @@ PAIR_PAD     = 0.62       # gate contacts of the cross pairs, from their centre
 DP_Y         = 2.1        # DP on Metal3
 DP_RISER_X   = 3.6
 LP_RISER_X   = 8.38
+LP_JOG_X     = 7.6
 LP_Y         = 0.51
 CCLK_ARM_Y   = 0.62       # clock-inverter gates
-VSS_COLUMN   = 7.15
-VDDA_COLUMN = 10.0
+VSS_COLUMN   = 7.27       # clear of a long XMLPN
+VDDA_COLUMN  = 10.0
 
 NWELL_LEFT   = 8.31
 NWELL_RIGHT  = 13.35
@@ -311,7 +314,7 @@ def draw_pair(kit, half, whole, side):
     DN and every shape of INP one in INN, the crossings between the rows
     included. Shapes that are their own image go into the whole sheet once,
     and the side sheet takes the P-side exits, which are mirrored. Returns
-    the gates as (device, x, y), lower row included.
+    the fingers as (device, x, y), lower row included.
     """
     device = kit.device("nmos", w=f"{PAIR_FINGER * PAIR_FINGERS:g}u", l=f"{PAIR_LENGTH:g}u",
                         ng=PAIR_FINGERS)
@@ -388,39 +391,39 @@ def draw_pair(kit, half, whole, side):
                 whole.square(CONT, sign * middle, offset, CONT_SIZE)
 
     # The two lines of each input join outside the ring, on the side away from
-    # DP and DN. INN joins further out, because both joins are on Metal3.
+    # DP and DN. The joins cross, so INN joins further out, and both far lines
+    # run out to the outer join to keep their lengths equal.
     for sign, join in ((1, INP_JOIN_X), (-1, INN_JOIN_X)):
         near, far = sign * NEAR_LINE, -sign * FAR_LINE
         whole.box(METAL2, LEFT_EDGE, near - LINE / 2, -GATE_REACH, near + LINE / 2)
-        line(whole, METAL2, join, far, -GATE_REACH + PAD_LINE, far)
+        line(whole, METAL2, INN_JOIN_X, far, -GATE_REACH + PAD_LINE, far)
         for y in (near, far):
             whole.square(VIA2, join, y, VIA_SIZE)
         line(whole, METAL3, join, near, join, far)
 
-    # DP out to the right and up to its Metal3 line, the ring to the MIM plate
+    # DP out to the right, the ring to the MIM plate
     line(side, METAL2, DRAIN_REACH - PAD_LINE, DRAIN_LINE, DP_RISER_X, DRAIN_LINE)
-    side.square(VIA2, DP_RISER_X, DRAIN_LINE, VIA_SIZE)
-    line(side, METAL3, DP_RISER_X, DRAIN_LINE, DP_RISER_X, DP_Y)
-    stack(side, middle, middle, 1, 4)
-    side.square(VIA4, middle, middle, VIA_SIZE)
-    return strips, fingers
+    stack(side, RING_STACK_X, middle, 1, 4)
+    side.square(VIA4, RING_STACK_X, middle, VIA_SIZE)
+    return fingers
 
 
 # ------------------------------------------------------------------------------
 # devices on the axis
 # ------------------------------------------------------------------------------
-def draw_axis(kit, whole, pair_strips):
+def draw_axis(kit, whole):
     """XMT, the cross pairs, the latch tail and the clock inverter, each its own mirror image."""
     # first-stage tail: TAIL at the left, VSS at the right
     tail = Placed(whole, kit.device("nmos", w="0.5u", l="1u", ng=1), TAIL_X, 0.0)
     tail_strip, tail_vss = tail.strips
-    line(whole, METAL2, pair_strips[2], 0.0, tail_strip, 0.0)
+    # TAIL runs across the whole pair, so that it couples alike to both rows
+    line(whole, METAL2, -DRAIN_REACH + PAD_LINE, 0.0, tail_strip, 0.0)
     whole.via1(tail_strip, 0.0, along="y")
     gate_pair(whole, TAIL_X, tail.half + 0.3, tail.reach - 0.01)
     stack(whole, TAIL_X, 0.0, 1, 3)
 
     # NMOS cross pair: LP above, VSS on the axis, LN below
-    npair = Placed(whole, kit.device("nmos", w="1u", l="0.13u", ng=2), NPAIR_X, 0.0, turned=True)
+    npair = Placed(whole, kit.device("nmos", w="1u", l=f"{LATCH_NMOS_L:g}u", ng=2), NPAIR_X, 0.0, turned=True)
     whole.square(VIA1, NPAIR_X, 0.0, VIA_SIZE)
     whole.rect(METAL1, NPAIR_X, 0.0, PAD_LONG, PAD_SHORT)
     whole.via1(tail_vss, 0.0, along="y")
@@ -509,70 +512,87 @@ def draw_cross_pair(half, pair, signal_y, gate_y):
 # ------------------------------------------------------------------------------
 # P side, mirrored for the N side
 # ------------------------------------------------------------------------------
-def draw_side(kit, side):
-    """Reset, precharge, MIM, buffers and the wiring of DP, LP, BP and OUTP."""
+def draw_side(kit, side, npair):
+    """Reset, precharge, MIM, buffers and the wiring of DP, LP, BP and OUTP.
+
+    The P side sits above the NMOS cross pair. A pair with longer gates lifts
+    it by as much, and the risers of DP, LP and CCLK and the Metal5 under the
+    MIM stretch to reach it. Returns the height of OUTP.
+    """
+    lp_strip = npair.strips[-1]
+    lift = snap(lp_strip - LP_Y)
+
+    def up(y):
+        return snap(y + lift)
+
     # LP from the NMOS pair to the PMOS pair
-    side.square(VIA1, NPAIR_X, LP_Y, VIA_SIZE)
-    side.rect(METAL1, NPAIR_X, LP_Y, PAD_LONG, PAD_SHORT)
-    side.square(VIA1, PPAIR_X, LP_Y, VIA_SIZE)
-    side.rect(METAL1, PPAIR_X, LP_Y, PAD_LONG, PAD_SHORT)
-    line(side, METAL2, NPAIR_X, LP_Y, PPAIR_X, LP_Y)
+    side.via1(NPAIR_X, lp_strip)
+    side.via1(PPAIR_X, LP_Y)
+    route = [(NPAIR_X, lp_strip), (LP_JOG_X, lp_strip), (LP_JOG_X, LP_Y), (PPAIR_X, LP_Y)]
+    for (x1, y1), (x2, y2) in zip(route, route[1:]):
+        if (x1, y1) != (x2, y2):
+            line(side, METAL2, x1, y1, x2, y2)
 
     # XMRP: LP at the left, VSS at the right, gate on DP
-    reset = Placed(side, kit.device("nmos", w="0.5u", l="0.13u", ng=1), *RESET)
+    reset_y = up(RESET[1])
+    reset = Placed(side, kit.device("nmos", w="0.5u", l="0.13u", ng=1), RESET[0], reset_y)
     reset_lp, reset_vss = reset.strips
-    wire(side, reset_lp, LP_Y, reset_lp, RESET[1])
-    contact_y = DP_Y
-    side.gate_contact(RESET[0], contact_y, RESET[1] + reset.reach - 0.01)
-    stack(side, RESET[0], contact_y, 1, 3)
+    wire(side, reset_lp, lp_strip, reset_lp, reset_y)
+    side.gate_contact(RESET[0], up(DP_Y), reset_y + reset.reach - 0.01)
+    stack(side, RESET[0], up(DP_Y), 1, 3)
 
     # DP on Metal3 from the pair to XMPP, with the MIM island
-    line(side, METAL3, DP_RISER_X, DP_Y, PRECHARGE[0] - 0.255, DP_Y)
+    side.square(VIA2, DP_RISER_X, DRAIN_LINE, VIA_SIZE)
+    line(side, METAL3, DP_RISER_X, DRAIN_LINE, DP_RISER_X, up(DP_Y))
 
     # XMPP: DP at the left, VDDA at the right, gate on CCLK from below
-    precharge = Placed(side, kit.device("pmos", w="0.3u", l="0.13u", ng=1), *PRECHARGE)
+    precharge_y = up(PRECHARGE[1])
+    precharge = Placed(side, kit.device("pmos", w="0.3u", l="0.13u", ng=1), PRECHARGE[0], precharge_y)
     pre_dp, pre_vdda = precharge.strips
-    wire(side, pre_dp, PRECHARGE[1], pre_dp, DP_Y)
-    stack(side, pre_dp, DP_Y, 1, 3)
-    gate_y = 1.03
-    side.gate_contact(PRECHARGE[0], gate_y, PRECHARGE[1] - precharge.reach + 0.01, pad="across")
+    wire(side, pre_dp, precharge_y, pre_dp, up(DP_Y))
+    stack(side, pre_dp, up(DP_Y), 1, 3)
+    line(side, METAL3, DP_RISER_X, up(DP_Y), max(pre_dp, ISLAND[0]), up(DP_Y))
+    gate_y = up(1.03)
+    side.gate_contact(PRECHARGE[0], gate_y, precharge_y - precharge.reach + 0.01, pad="across")
     stack(side, PPAIR_X, gate_y, 1, 3, along="x")
     wire(side, PPAIR_X, gate_y, PRECHARGE[0], gate_y, width=0.26)
-    side.box(PSD, PRECHARGE[0] - precharge.length - 0.18, 0.8, PPAIR_X + 0.55, PRECHARGE[1])
+    side.box(PSD, PRECHARGE[0] - precharge.length - 0.18, 0.8, PPAIR_X + 0.55, precharge_y)
     line(side, METAL3, PPAIR_X, 0.0, PPAIR_X, gate_y)
 
     # buffers: LP to BP, then BP to OUTP, NMOS left of the well and PMOS in it
-    first_n = Placed(side, kit.device("nmos", w="0.3u", l="0.13u", ng=1), BUFFER_N_X, BUFFER_Y[0], True)
-    first_p = Placed(side, kit.device("pmos", w="0.45u", l="0.13u", ng=1), BUFFER_P_X, BUFFER_Y[0], True)
-    second_n = Placed(side, kit.device("nmos", w="0.6u", l="0.13u", ng=1), BUFFER_N_X, BUFFER_Y[1], True)
-    second_p = Placed(side, kit.device("pmos", w="0.9u", l="0.13u", ng=1), BUFFER_P_X, BUFFER_Y[1], True)
-    for low, high, y in ((first_n, first_p, BUFFER_Y[0]), (second_n, second_p, BUFFER_Y[1])):
+    buffer_y = [up(y) for y in BUFFER_Y]
+    first_n = Placed(side, kit.device("nmos", w="0.3u", l="0.13u", ng=1), BUFFER_N_X, buffer_y[0], True)
+    first_p = Placed(side, kit.device("pmos", w="0.45u", l="0.13u", ng=1), BUFFER_P_X, buffer_y[0], True)
+    second_n = Placed(side, kit.device("nmos", w="0.6u", l="0.13u", ng=1), BUFFER_N_X, buffer_y[1], True)
+    second_p = Placed(side, kit.device("pmos", w="0.9u", l="0.13u", ng=1), BUFFER_P_X, buffer_y[1], True)
+    for low, high, y in ((first_n, first_p, buffer_y[0]), (second_n, second_p, buffer_y[1])):
         side.box(GATPOLY, low.x + low.reach - 0.01, y - 0.065, high.x - high.reach + 0.01, y + 0.065)
         side.gate_contact(LP_RISER_X, y, low.x + low.reach - 0.01, along="x")
         wire(side, LP_RISER_X, y - 0.25, LP_RISER_X, y, width=0.26)
         side.via1(LP_RISER_X, y - 0.25, along="y")
-    line(side, METAL2, LP_RISER_X, LP_Y, LP_RISER_X, BUFFER_Y[0] - 0.25)
+    line(side, METAL2, LP_RISER_X, LP_Y, LP_RISER_X, buffer_y[0] - 0.25)
 
     # BP and OUTP on Metal2 over the upper strips
     for low, high, name in ((first_n, first_p, "BP"), (second_n, second_p, "OUTP")):
         y = low.strips[1]
         for placed in (low, high):
             side.square(VIA1, placed.x, y, VIA_SIZE)
-            side.rect(METAL1, placed.x, y, PAD_LONG, PAD_SHORT)
+            side.rect(METAL1, placed.x, y, 0.29, 0.32)
         end = RIGHT_EDGE - PAD_LINE if name == "OUTP" else high.x
         line(side, METAL2, low.x, y, end, y)
-    line(side, METAL2, LP_RISER_X, first_n.strips[1], LP_RISER_X, BUFFER_Y[1] - 0.25)
+    line(side, METAL2, LP_RISER_X, first_n.strips[1], LP_RISER_X, buffer_y[1] - 0.25)
 
     # VSS column left of the NMOS buffers, to the MIM plate
-    wire(side, reset_vss, RESET[1], VSS_COLUMN, RESET[1])
-    wire(side, VSS_COLUMN, RESET[1] - 0.08, VSS_COLUMN, second_n.strips[0] + 0.08)
+    wire(side, reset_vss, reset_y, VSS_COLUMN, reset_y)
+    wire(side, VSS_COLUMN, reset_y - 0.08, VSS_COLUMN, second_n.strips[0] + 0.08)
     for placed in (first_n, second_n):
         wire(side, VSS_COLUMN, placed.strips[0], placed.x, placed.strips[0])
-    stack(side, VSS_COLUMN, 2.7, 1, 4)
-    side.square(VIA4, VSS_COLUMN, 2.7, VIA_SIZE)
+    stack(side, VSS_COLUMN, up(2.7), 1, 4)
+    side.box(METAL4, VSS_COLUMN - 0.37, up(2.7) - STACK_PAD / 2, VSS_COLUMN, up(2.7) + STACK_PAD / 2)
+    side.square(VIA4, VSS_COLUMN - 0.2, up(2.7), VIA_SIZE)
 
     # VDDA column right of the PMOS buffers, to the rail
-    wire(side, pre_vdda, PRECHARGE[1], pre_vdda, first_p.strips[0])
+    wire(side, pre_vdda, precharge_y, pre_vdda, first_p.strips[0])
     wire(side, first_p.x, first_p.strips[0], VDDA_COLUMN + 0.08, first_p.strips[0])
     wire(side, second_p.x, second_p.strips[0], VDDA_COLUMN + 0.08, second_p.strips[0])
     wire(side, VDDA_COLUMN, first_p.strips[0] - 0.08, VDDA_COLUMN, second_p.strips[0] + 0.08)
@@ -584,40 +604,43 @@ def draw_side(kit, side):
 
     # MIM with its top plate on TopMetal1 out to the DP island
     mim = kit.device("cmim", w=f"{MIM_SIDE:g}u", l=f"{MIM_SIDE:g}u")
-    side.places.append((mim, MIM_ORIGIN, 0, False))
-    side.square(TOPVIA1, *ISLAND, 0.42)
-    side.square(METAL5, *ISLAND, 0.62)
-    side.box(TOPMETAL1, MIM_ORIGIN[0] + 2.5, ISLAND[1] - 0.82, ISLAND[0] + 0.82, ISLAND[1] + 0.82)
-    side.square(VIA4, *ISLAND, VIA_SIZE)
-    side.square(METAL4, *ISLAND, STACK_PAD)
-    side.square(VIA3, *ISLAND, VIA_SIZE)
-    line(side, METAL3, PRECHARGE[0] - 0.255, DP_Y, ISLAND[0], DP_Y)
+    mim_y = up(MIM_ORIGIN[1])
+    island_y = up(ISLAND[1])
+    side.places.append((mim, (MIM_ORIGIN[0], mim_y), 0, False))
+    side.square(TOPVIA1, ISLAND[0], island_y, 0.42)
+    side.square(METAL5, ISLAND[0], island_y, 0.62)
+    side.box(TOPMETAL1, MIM_ORIGIN[0] + 2.5, island_y - 0.82, ISLAND[0] + 0.82, island_y + 0.82)
+    side.square(VIA4, ISLAND[0], island_y, VIA_SIZE)
+    side.square(METAL4, ISLAND[0], island_y, STACK_PAD)
+    side.square(VIA3, ISLAND[0], island_y, VIA_SIZE)
 
-    # Metal5 from the plate to the VSS rail
-    plate_right = MIM_ORIGIN[0] + MIM_SIDE + 0.6
-    side.box(METAL5, plate_right - 0.01, BAND[0], VSS_RAIL[1], BAND[1])
-    side.square(VIA4, sum(VSS_RAIL) / 2, sum(BAND) / 2, VIA_SIZE)
+    # Metal5 from the plate to the VSS rail, and down to the stacks by the axis
+    plate_left, plate_right = MIM_ORIGIN[0] - 0.6, MIM_ORIGIN[0] + MIM_SIDE + 0.6
+    side.box(METAL5, plate_right - 0.01, up(BAND[0]), VSS_RAIL[1], up(BAND[1]))
+    side.square(VIA4, sum(VSS_RAIL) / 2, up(sum(BAND) / 2), VIA_SIZE)
+    if lift > 0:
+        side.box(METAL5, plate_left, MIM_ORIGIN[1] - 0.6, plate_right, mim_y - 0.59)
 
     # NWell tap on VDDA
-    side.box(ACTIV, NTAP_X - 0.15, 1.3, NTAP_X + 0.15, 4.0)
-    side.box(METAL1, NTAP_X - 0.08, 1.33, NTAP_X + 0.08, 3.97)
+    side.box(ACTIV, NTAP_X - 0.15, up(1.3), NTAP_X + 0.15, up(4.0))
+    side.box(METAL1, NTAP_X - 0.08, up(1.33), NTAP_X + 0.08, up(3.97))
     for index in range(7):
-        side.square(CONT, NTAP_X, snap(1.47 + index * 0.36), CONT_SIZE)
-    stack(side, NTAP_X, 2.5, 1, 2)
-    line(side, METAL2, rail_x, 2.5, NTAP_X, 2.5)
-    stack(side, rail_x, 2.5, 2, 4)
-    return second_n.strips[1]
+        side.square(CONT, NTAP_X, up(1.47 + index * 0.36), CONT_SIZE)
+    stack(side, NTAP_X, up(2.5), 1, 2)
+    line(side, METAL2, rail_x, up(2.5), NTAP_X, up(2.5))
+    stack(side, rail_x, up(2.5), 2, 4)
+    return second_n.strips[1], lift
 
 
-def draw_wells(whole):
-    whole.box(NWELL, NWELL_LEFT, -TOP_EDGE + 0.1, NWELL_RIGHT, TOP_EDGE - 0.1)
+def draw_wells(whole, top):
+    whole.box(NWELL, NWELL_LEFT, -top + 0.1, NWELL_RIGHT, top - 0.1)
     for sign in (1, -1):
-        whole.box(NWELL, NWELL_RIGHT - 0.01, sign * 0.9, NWELL_WIDE, sign * (TOP_EDGE - 0.1))
+        whole.box(NWELL, NWELL_RIGHT - 0.01, sign * 0.9, NWELL_WIDE, sign * (top - 0.1))
 
 
-def draw_rails(whole):
-    whole.box(METAL4, VDDA_RAIL[0], -TOP_EDGE, VDDA_RAIL[1], TOP_EDGE)
-    whole.box(METAL4, VSS_RAIL[0], -TOP_EDGE, VSS_RAIL[1], TOP_EDGE)
+def draw_rails(whole, top):
+    whole.box(METAL4, VDDA_RAIL[0], -top, VDDA_RAIL[1], top)
+    whole.box(METAL4, VSS_RAIL[0], -top, VSS_RAIL[1], top)
 
 
 # ------------------------------------------------------------------------------
@@ -650,13 +673,13 @@ def sheets(kit):
     """The drawing as sheets: (whole, P side, turned halves with their centres, pair fingers, OUTP line)."""
     whole, side = Sheet(), Sheet()
     pair_half, npair_half, ppair_half = Sheet(), Sheet(), Sheet()
-    pair_strips, fingers = draw_pair(kit, pair_half, whole, side)
-    npair, ppair = draw_axis(kit, whole, pair_strips)
-    draw_cross_pair(npair_half, npair, LP_Y, 0.255)
-    draw_cross_pair(ppair_half, ppair, LP_Y, 0.255)
-    outp_y = draw_side(kit, side)
-    draw_wells(whole)
-    draw_rails(whole)
+    fingers = draw_pair(kit, pair_half, whole, side)
+    npair, ppair = draw_axis(kit, whole)
+    for pair, half in ((npair, npair_half), (ppair, ppair_half)):
+        draw_cross_pair(half, pair, pair.strips[-1], pair.gates[-1])
+    outp_y, lift = draw_side(kit, side, npair)
+    draw_wells(whole, TOP_EDGE + lift)
+    draw_rails(whole, TOP_EDGE + lift)
     halves = [(pair_half, (0.0, 0.0)), (npair_half, (NPAIR_X, 0.0)), (ppair_half, (PPAIR_X, 0.0))]
     return whole, side, halves, fingers, outp_y
 
