@@ -634,3 +634,95 @@ Fix
    offset decks of ``make signoff`` at commit db3ab3a ran through, sample 5
    of section 16 among them, and gave the same ten codes. A leak of 1e-12 S
    takes 0.05 uV from a top plate over the hold, far under an LSB.
+
+35. Latch tail shorted to VSS in the first comparator drawing
+=============================================================
+
+Seen
+   ``signoff extract signoff/comparator.toml sar_comparator`` on the first
+   drawing reported 15 nets in the layout against 16 in the schematic, with
+   the sources of the three PMOS of the latch tail net on port VSS. The run
+   was on a working copy before commit 6464352.
+
+Cause
+   The Metal2 line of VSS on the axis, which leaves the NMOS cross pair,
+   was drawn as long to the right as to the left and ran into the Metal2
+   line of the latch tail, which leaves the PMOS cross pair.
+
+Fix
+   The VSS line runs to the right only 0.3 um past the LP contact of the
+   NMOS pair, which keeps the Metal2 over both cross connections of the
+   pair alike.
+
+36. First DRC run of the comparator drawing
+===========================================
+
+Seen
+   ``signoff run signoff/comparator.toml --only drc`` on the first drawing
+   found pSD.b, pSD.d, M1.b, M1.c1, M1.d, V1.c1, V4.b and Cnt.d errors, 55 in
+   all, on a working copy before commit 6464352.
+
+Cause
+   The gaps between the pSD of the kit's PMOS cells were under 0.31 um, the
+   tap pSD came within 0.14 um of XMCN, vias sat on bare device strips
+   without Metal1 pads, two Via4 in the VSS rail were 0.11 um apart, and the
+   poly pads of some gate contacts began at the end of the finger instead of
+   around the contact.
+
+Fix
+   pSD fills the gaps between the latch tail and XMCP and between the PMOS
+   pair and XMPP, every Via1 has its own Metal1 pad, the rail has one Via4,
+   and a gate contact's poly always encloses the contact by 0.07 um.
+
+37. Comparator offset of -0.33 mV from the input-pair dummies
+=============================================================
+
+Seen
+   The comparator_offset row of ``signoff/comparator.toml`` missed on the
+   first extraction that passed LVS: -0.33 mV at tt (-0.256 mV at 0.47 V and
+   -0.33 mV at 0.625 V common mode), on a working copy before commit 6464352.
+   Copies of that extraction with every wiring capacitance replaced by the
+   mean of it and its mirror image gave -0.298 mV, and with no wiring
+   capacitance at all -0.346 mV.
+
+Cause
+   The dummy fingers had gate, drain and source on DP or DN, so that LVS
+   left them out. Magic gave one end of each such dummy no diffusion area
+   (as=0), and the kit's sg13_lv_nmos wrapper computes all four junction
+   values afresh whenever as is 0. The computed drain area replaced 0.34 um²
+   on one DP dummy and 0.19 um² on the matching DN dummy, so DN carried
+   0.15 um² and 1.3 um more junction than DP.
+
+Fix
+   The dummies are off devices with gate and outer strip on the guard ring
+   (XMDP and XMDN in the schematic), so that Magic gives every end its own
+   area. The offset is -0.026 mV at tt and ff_hot and -0.018 mV at ss_cold.
+   On the same extraction the lines joining the two rows of each input were
+   moved out of the ring to the input side, because DP and DN left the ring
+   under the INN join and coupled 0.1 fF more to INN than to INP; that move
+   alone had changed the offset from -0.33 to -0.318 mV.
+
+38. Latch fault on the drawn comparator
+=======================================
+
+Seen
+   The planted fault comparator_latch slipped only the schematic, which the
+   benches no longer simulate once the comparator's extraction is used. With
+   the slip made in the drawing, the cross-pair NMOS at L = 15 um gave wrong
+   decisions at 0.625 V common mode in the comparator bench at ss_cold, so
+   the bench printed no delay. Longer reset devices (L of 2.6 um and more)
+   also gave wrong decisions, and 2.5 um gave 6.8 ns. The longer pair first
+   failed M3.b, where the lengthened DP riser passed the VSS stack of the
+   guard ring. These runs were on copies of the tree before commit fb8edf5.
+
+Cause
+   A 15 um pair adds about 7 fF of wiring to LP and LN besides its gates.
+   The drawing had no room for a longer pair until the P side was placed
+   relative to the pair's height.
+
+Fix
+   The drawing lifts the P side above the NMOS pair by the pair's extra
+   height, and the fault slips both the drawing and the schematic to
+   L = 12 um, which misses the 12 ns row with 14.7 ns at ss_cold on the
+   extraction, with every decision right. The ring's VSS stack moved to
+   x = 2.9 um, clear of the riser.
