@@ -696,7 +696,8 @@ Cause
 Fix
    The dummies are off devices with gate and outer strip on the guard ring
    (XMDP and XMDN in the schematic), so that Magic gives every end its own
-   area. The offset is -0.026 mV at tt and ff_hot and -0.018 mV at ss_cold.
+   area. ``signoff run -j 2 signoff/comparator.toml`` at commit b89ad22 gave
+   -0.030 mV at tt, -0.018 mV at ss_cold and -0.034 mV at ff_hot.
    On the same extraction the lines joining the two rows of each input were
    moved out of the ring to the input side, because DP and DN left the ring
    under the INN join and coupled 0.1 fF more to INN than to INP; that move
@@ -724,5 +725,6 @@ Fix
    The drawing lifts the P side above the NMOS pair by the pair's extra
    height, and the fault slips both the drawing and the schematic to
    L = 12 um, which misses the 12 ns row with 14.7 ns at ss_cold on the
-   extraction, with every decision right. The ring's VSS stack moved to
+   extraction, with every decision right (the faults check of the run at
+   commit b89ad22). The ring's VSS stack moved to
    x = 2.9 um, clear of the riser.
