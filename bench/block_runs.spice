@@ -215,8 +215,12 @@ if transient > 0
   * comparator: input just before each CCLK rise, the decision held at the
   * fall, and the time from the rise to the latch output where it changed
   let evaluation = 1
-  let held = v(outp)[0] gt v(outn)[0]
-  let changes = 0
+  let before_search = t_search - 1n
+  let outp_start = 0
+  let outn_start = 0
+  meas tran outp_start find v(outp) at=$&before_search
+  meas tran outn_start find v(outn) at=$&before_search
+  let held = outp_start gt outn_start
   while evaluation <= search_evals
     let rise = 0
     let fall = 0
@@ -232,9 +236,8 @@ if transient > 0
     let decision = outp_fall gt outn_fall
     let delay = 0
     if decision ne held
-      let changes = changes + 1
       let changed = 0
-      meas tran changed when v(outp)=$&half cross=$&changes
+      meas tran changed when v(outp)=$&half cross=1 td=$&rise
       let delay = changed - rise
     end
     let held = decision
