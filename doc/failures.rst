@@ -770,3 +770,34 @@ Fix
    extraction, with every decision right (the faults check of the run at
    commit b89ad22). The ring's VSS stack moved to
    x = 2.9 um, clear of the riser.
+
+40. Model one code apart again on the drawn comparator
+======================================================
+
+Seen
+   With the comparator extracted, the levels bench gave a model agreement
+   of 1 LSB at tt, ss_cold and ff_hot (``signoff sim`` by hand at commit
+   72f1bb4). The codes differ in mirrored pairs of levels: 275 against
+   274 at -0.462 V and 748 against 749 at +0.462 V at tt, 140 against 139
+   and 883 against 884 at -0.726 V and +0.726 V at ss_cold, and 477
+   against 478 and 545 against 546 at -0.066 V and +0.066 V at ff_hot,
+   the transistors' code first each time.
+
+Cause
+   Not isolated. A copy of the tt levels deck that wrote the top plates
+   put the transistors' top-plate difference just before each CCLK rise
+   within 0.016 mV of the model's at every evaluation, and every
+   differing code comes from the last decision, where the model's input
+   lay 0.011 to 0.13 mV from its threshold. The transistors' threshold in
+   those decisions lies above the model's at one level of a pair and below
+   it at the other, so it follows the switching path, not the common mode,
+   which mirrored levels share. A search by hand of the threshold after a
+   high and after a low decision, while tracking at tt, gave thresholds
+   1 uV apart, so the held decision leaves no memory of that size. The
+   comparator's kickback on the floating plates, shared between the
+   plates through bottom plates whose drivers do not hold them within the
+   kick, may depend on which groups sit on VREF, but no run has shown it.
+
+Fix
+   None. The model_agreement row is met at 1 LSB at every corner, and the
+   model's parameters are those of the block runs.
