@@ -2,6 +2,7 @@ varsar10 sampler: held samples of a near-Nyquist sine on the loaded DAC
 * ------------------------------------------------------------------------------
 * sampler.spice  sampler into the DAC, drivers and comparator
 * ------------------------------------------------------------------------------
+.include spice/sar_core.spice
 
 * ------------------------------------------------------------------------------
 * stimulus
@@ -14,12 +15,8 @@ varsar10 sampler: held samples of a near-Nyquist sine on the loaded DAC
 .param tstop  = {tfirst + 5.5*tcyc + 64*tframe + 325n}
 
 * supplies
-* The sampler has its own VDDA source so that its power can be read alone.
-* VDDX is VDDA for the clock buffers, drivers and comparator.
-VDDS  vdda_src  0 {vdd}
-RDDS  vdda_src  vdda 1
-VDDX  vddx_src  0 {vdd}
-RDDX  vddx_src  vddx 1
+VDDA  vdda_src  0 {vdd}
+RDDA  vdda_src  vdda 1
 VDDD  vddd_src  0 {vdd}
 RDDD  vddd_src  vddd 1
 VREF  vref_src  0 {vref}
@@ -36,37 +33,16 @@ VSMP  smp_src   0 pulse(0 {vdd} {tfirst} 100p 100p {5.5*tcyc - 100p} {tframe})
 RSMP  smp_src   smp_pad 50
 XBSD  smp       smp_pad vddd 0 sg13g2_buf_1
 
-* ------------------------------------------------------------------------------
-* core, as sar_core builds it
-* ------------------------------------------------------------------------------
-XBSMP smpa smp  vddx 0 sg13g2_buf_4
-XDSMP1 smpm smpa vddx 0 sg13g2_dlygate4sd3_1
-XDSMP2 smpd smpm vddx 0 sg13g2_dlygate4sd3_1
-CWSMP smpa 0 8f $ clock wiring across the core
-
-XSAMPLER vinp vinn topp topn smpa vdda 0 sar_sampler
-
-XCDAC topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpg
-+ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bng 0 sar_cdac
-
-XDRIVERS lo hi hi lo hi hi hi hi hi hi
-+ lo hi hi lo hi hi hi hi hi hi smpd vinp vinn
-+ bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpg
-+ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bng vref vddx 0 sar_drivers
-
-XCOMP topp topn cclk outp outn vddx 0 sar_comparator
-
-* tracking state of the drivers: MA and C7 at VREF, the rest at VSS
+* comparator in reset, drivers in their tracking state (MA and C7 at VREF)
+XTCK  cclk vddd 0 sg13g2_tielo
 XTLO  lo   vddd 0 sg13g2_tielo
 XTHI  hi   vddd 0 sg13g2_tiehi
 
-* comparator held in reset, outputs into the decision latch
-XTCK  cclk vddx 0 sg13g2_tielo
-XLQ   q    outn qb vddx 0 sg13g2_nor2_1
-XLQB  qb   outp q  vddx 0 sg13g2_nor2_1
-
-* defined start: held decision, top plates at the common mode
-.nodeset v(q)=0 v(qb)=1.0 v(topp)=0.5 v(topn)=0.5
+* ------------------------------------------------------------------------------
+* core
+* ------------------------------------------------------------------------------
+XCORE vinp vinn smp cclk lo hi hi lo hi hi hi hi hi hi
++ lo hi hi lo hi hi hi hi hi hi outp outn vref vdda 0 sar_core
 
 * ------------------------------------------------------------------------------
 * run
@@ -80,18 +56,20 @@ XLQB  qb   outp q  vddx 0 sg13g2_nor2_1
 .control
 set num_threads=1
 set filetype=binary
-save v(topp) v(topn) v(vinp) v(vinn) v(smpa) v(vdda) v(vdda_src) i(vdds)
-+ v(xsampler.smpb) v(xsampler.smpbc)
-+ v(xsampler.xsp.g) v(xsampler.xsp.cbt) v(xsampler.xsp.cbb) v(xsampler.xsp.z) v(xsampler.xsp.ng)
-+ v(xsampler.xsn.g) v(xsampler.xsn.cbt) v(xsampler.xsn.cbb) v(xsampler.xsn.z) v(xsampler.xsn.ng)
+save v(xcore.topp) v(xcore.topn) v(vinp) v(vinn) v(xcore.smpa) v(vdda)
++ v(xcore.xsampler.smpb) v(xcore.xsampler.smpbc)
++ v(xcore.xsampler.xsp.g) v(xcore.xsampler.xsp.cbt) v(xcore.xsampler.xsp.cbb)
++ v(xcore.xsampler.xsp.z) v(xcore.xsampler.xsp.ng)
++ v(xcore.xsampler.xsn.g) v(xcore.xsampler.xsn.cbt) v(xcore.xsampler.xsn.cbb)
++ v(xcore.xsampler.xsn.z) v(xcore.xsampler.xsn.ng)
 run
 write sampler_nodes.raw
 
 * held samples
 * SMP falls at 640.625 ns in frame 0. Each sample is read 10 ns later, and
 * again ten bit cycles after that, on a 0.125 ns grid.
-linearize v(topp) v(topn)
-let vtop = v(topp) - v(topn)
+linearize v(xcore.topp) v(xcore.topn)
+let vtop = v(xcore.topp) - v(xcore.topn)
 echo "frame held_uv late_uv" > sampler_held.txt
 let frame = 0
 while frame < 65

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# sampler_post.py  SFDR, droop and stress of the sampler bench
+# sampler_post.py  SFDR, droop, stress and boost of the sampler bench
 # ------------------------------------------------------------------------------
 """Figures of bench/sampler.spice, read from the files the deck leaves in
 $SIGNOFF_DIR: sampler_held.txt and sampler_nodes.raw."""
@@ -13,9 +13,12 @@ import numpy as np
 
 FRAMES = 64
 CYCLES = 31
-FRAME_S = 500e-9
 LSB_V = 2.0 / 1024
 VDS_LIMIT_V = 1.65
+
+# The gate is read half a nanosecond ahead of SMP's fall through half VDDA,
+# before the clock edge reaches G.
+AHEAD_S = 0.5e-9
 
 HELD_FILE = "sampler_held.txt"
 RAW_FILE = "sampler_nodes.raw"
@@ -135,19 +138,18 @@ def side_nodes(vectors, side):
     """Node waveforms seen by one bootstrapped side, keyed as in SIDE_DEVICES."""
     other = "n" if side == "p" else "p"
     names = {
-        "vin": f"v(vin{side})", "vinx": f"v(vin{other})", "top": f"v(top{side})",
-        "g": f"v(xsampler.xs{side}.g)", "cbt": f"v(xsampler.xs{side}.cbt)",
-        "cbb": f"v(xsampler.xs{side}.cbb)", "z": f"v(xsampler.xs{side}.z)",
-        "ng": f"v(xsampler.xs{side}.ng)",
+        "vin": f"v(vin{side})", "vinx": f"v(vin{other})", "top": f"v(xcore.top{side})",
     }
+    for node in ("g", "cbt", "cbb", "z", "ng"):
+        names[node] = f"v(xcore.xsampler.xs{side}.{node})"
     return {key: vector_of(vectors, name) for key, name in names.items()}
 
 
 def shared_nodes(vectors):
     nodes = {
-        "smp": vector_of(vectors, "v(smpa)"),
-        "smpb": vector_of(vectors, "v(xsampler.smpb)"),
-        "smpbc": vector_of(vectors, "v(xsampler.smpbc)"),
+        "smp": vector_of(vectors, "v(xcore.smpa)"),
+        "smpb": vector_of(vectors, "v(xcore.xsampler.smpb)"),
+        "smpbc": vector_of(vectors, "v(xcore.xsampler.smpbc)"),
         "vdda": vector_of(vectors, "v(vdda)"),
     }
     nodes["vss"] = np.zeros_like(nodes["vdda"])
@@ -200,16 +202,49 @@ def sampler_stress(vectors):
 
 
 # ------------------------------------------------------------------------------
-# power
+# tracking boost
 # ------------------------------------------------------------------------------
-def supply_power_uw(time, current, voltage, frames=FRAMES, frame_s=FRAME_S):
-    """Mean power from a supply source over the last whole frames."""
-    start = time[-1] - frames * frame_s
-    if start < time[0]:
-        raise PostError("run shorter than the frames to average")
-    keep = time >= start
-    power = -current[keep] * voltage[keep]
-    return np.trapezoid(power, time[keep]) / (time[-1] - time[keep][0]) * 1e6
+def falling_edges(time, signal, threshold):
+    """Times at which signal falls through threshold, interpolated."""
+    above = signal >= threshold
+    index = np.flatnonzero(above[:-1] & ~above[1:])
+    before = signal[index] - threshold[index]
+    after = signal[index + 1] - threshold[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * before / (before - after)
+
+
+def tracking_boost(time, smp, vdda, sides, frames=FRAMES, ahead=AHEAD_S):
+    """Least (V(G) - V(VIN)) / V(VDDA) of the main switches just before each
+    held sample, first frame dropped, as (fraction, side, frame)."""
+    arrays = [time, smp, vdda] + [wave for pair in sides.values() for wave in pair]
+    if any(np.shape(wave) != np.shape(time) for wave in arrays):
+        raise PostError("node waveforms of unequal length")
+    if not all(np.all(np.isfinite(wave)) for wave in arrays):
+        raise PostError("node waveforms hold values that are not numbers")
+    if np.any(np.diff(time) <= 0):
+        raise PostError("time does not increase")
+    falls = falling_edges(time, smp, vdda / 2)
+    if len(falls) != frames + 1:
+        raise PostError(f"{len(falls)} falling edges on SMP, expected {frames + 1}")
+    instants = falls[1:] - ahead
+    supply = np.interp(instants, time, vdda)
+    worst = (np.inf, None, None)
+    for side, (gate, source) in sides.items():
+        fraction = (np.interp(instants, time, gate) - np.interp(instants, time, source)) / supply
+        frame = int(np.argmin(fraction))
+        if fraction[frame] < worst[0]:
+            worst = (fraction[frame], side, frame + 1)
+    return worst
+
+
+def sampler_boost(vectors, frames=FRAMES):
+    sides = {}
+    for side in "pn":
+        nodes = side_nodes(vectors, side)
+        sides[side] = (nodes["g"], nodes["vin"])
+    shared = shared_nodes(vectors)
+    return tracking_boost(vector_of(vectors, "time"), shared["smp"], shared["vdda"], sides,
+                          frames=frames)
 
 
 # ------------------------------------------------------------------------------
@@ -224,17 +259,17 @@ def main():
     held, late = read_held(folder / HELD_FILE)
     vectors = read_raw(folder / RAW_FILE)
     gate, drain, ceiling = sampler_stress(vectors)
-    power = supply_power_uw(vector_of(vectors, "time"), vector_of(vectors, "i(vdds)"),
-                            vector_of(vectors, "v(vdda_src)"))
+    boost, boost_side, boost_frame = sampler_boost(vectors)
 
     print(f"sfdr_db = {sfdr_db(held):.2f}")
     print(f"droop_lsb = {droop_lsb(held, late):.4f}")
     print(f"stress_margin_v = {stress_margin(gate, drain, ceiling):.4f}")
-    print(f"sampler_uw = {power:.4f}")
+    print(f"boost_vdda = {boost:.4f}")
     worst_gate = max(gate, key=gate.get)
     worst_drain = max(drain, key=drain.get)
     print(f"# oxide ceiling {ceiling:.4f} V, worst gate {worst_gate} {gate[worst_gate]:.4f} V, "
           f"worst drain {worst_drain} {drain[worst_drain]:.4f} V")
+    print(f"# least boost on side {boost_side.upper()} in frame {boost_frame}")
     return 0
 
 

@@ -106,16 +106,13 @@ def write_raw(path, names, table, points=None):
     path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
 
 
-def test_raw_round_trip_and_power(tmp_path):
-    time = np.linspace(0, 2 * post.FRAME_S, 201)
-    current = np.where(time < post.FRAME_S, -5e-6, -1e-6)
-    table = np.column_stack([time, current, np.full_like(time, 1.2)])
-    write_raw(tmp_path / "a.raw", ["time", "i(vdds)", "v(vdda_src)"], table)
+def test_raw_round_trip(tmp_path):
+    time = np.linspace(0, 1e-6, 201)
+    table = np.column_stack([time, np.sin(time * 1e7), np.full_like(time, 1.2)])
+    write_raw(tmp_path / "a.raw", ["time", "v(xcore.topp)", "v(vdda)"], table)
     vectors = post.read_raw(tmp_path / "a.raw")
-    assert np.array_equal(vectors["i(vdds)"], current)
-    power = post.supply_power_uw(vectors["time"], vectors["i(vdds)"], vectors["v(vdda_src)"],
-                                 frames=1)
-    assert power == pytest.approx(1.2, rel=0.02)
+    assert np.array_equal(vectors["v(xcore.topp)"], table[:, 1])
+    assert np.array_equal(vectors["time"], time)
 
 
 def test_truncated_raw_fails(tmp_path):
@@ -130,3 +127,90 @@ def test_missing_raw_and_vector_fail(tmp_path):
         post.read_raw(tmp_path / "none.raw")
     with pytest.raises(post.PostError, match="not in the raw"):
         post.vector_of({"time": np.zeros(2)}, "v(topp)")
+
+
+# ---- tracking boost ----------------------------------------------------------
+FALLS_NS = [10.0, 20.0, 30.0]
+
+
+def boost_waves(fractions, vdda=1.2, vin=0.3):
+    """SMP, and a gate that sits fractions[k] of VDDA above VIN until SMP falls."""
+    time = np.arange(0, 35e-9, 0.01e-9)
+    smp = np.zeros_like(time)
+    gate = np.zeros_like(time)
+    for fall, fraction in zip(FALLS_NS, fractions):
+        fall *= 1e-9
+        track = (time > fall - 5e-9) & (time <= fall)
+        smp[track] = vdda
+        edge = (time > fall) & (time < fall + 0.1e-9)
+        smp[edge] = vdda * (1 - (time[edge] - fall) / 0.1e-9)
+        gate[track | edge] = vin + fraction * vdda
+    return time, smp, np.full_like(time, vdda), gate, np.full_like(time, vin)
+
+
+def test_boost_known_answer_drops_the_first_frame():
+    time, smp, vdda, gate_p, vin = boost_waves([0.70, 0.95, 0.91])
+    _, _, _, gate_n, _ = boost_waves([0.60, 0.93, 0.97])
+    fraction, side, frame = post.tracking_boost(time, smp, vdda,
+                                                {"p": (gate_p, vin), "n": (gate_n, vin)},
+                                                frames=2)
+    assert fraction == pytest.approx(0.91, abs=1e-6)
+    assert (side, frame) == ("p", 2)
+
+
+def test_boost_takes_the_worse_side_in_either_order():
+    time, smp, vdda, low, vin = boost_waves([0.9, 0.88, 0.92])
+    _, _, _, high, _ = boost_waves([0.9, 0.93, 0.94])
+    for sides, worst in (({"p": (low, vin), "n": (high, vin)}, "p"),
+                         ({"p": (high, vin), "n": (low, vin)}, "n")):
+        fraction, side, frame = post.tracking_boost(time, smp, vdda, sides, frames=2)
+        assert fraction == pytest.approx(0.88, abs=1e-6)
+        assert (side, frame) == (worst, 1)
+
+
+def test_boost_is_read_before_the_gate_falls():
+    time, smp, vdda, gate, vin = boost_waves([0.9, 0.9, 0.9])
+    gate = np.where(smp < vdda, 0.0, gate)
+    fraction, _, _ = post.tracking_boost(time, smp, vdda, {"p": (gate, vin)}, frames=2)
+    assert fraction == pytest.approx(0.9, abs=1e-6)
+
+
+def test_boost_counts_the_edges():
+    time, smp, vdda, gate, vin = boost_waves([0.9, 0.9, 0.9])
+    with pytest.raises(post.PostError, match="3 falling edges on SMP, expected 4"):
+        post.tracking_boost(time, smp, vdda, {"p": (gate, vin)}, frames=3)
+
+
+def test_boost_refuses_garbled_waveforms():
+    time, smp, vdda, gate, vin = boost_waves([0.9, 0.9, 0.9])
+    broken = gate.copy()
+    broken[100] = np.nan
+    with pytest.raises(post.PostError, match="not numbers"):
+        post.tracking_boost(time, smp, vdda, {"p": (broken, vin)}, frames=2)
+    with pytest.raises(post.PostError, match="unequal length"):
+        post.tracking_boost(time, smp, vdda, {"p": (gate[:-1], vin)}, frames=2)
+    with pytest.raises(post.PostError, match="does not increase"):
+        post.tracking_boost(time[::-1], smp, vdda, {"p": (gate, vin)}, frames=2)
+
+
+def test_boost_needs_every_node():
+    time, smp, vdda, gate, vin = boost_waves([0.9, 0.9, 0.9])
+    vectors = {"time": time, "v(xcore.smpa)": smp, "v(vdda)": vdda}
+    with pytest.raises(post.PostError, match="not in the raw"):
+        post.sampler_boost(vectors)
+
+
+def test_boost_reads_the_core_nodes():
+    time, smp, vdda, gate_p, vin = boost_waves([0.9, 0.94, 0.93])
+    _, _, _, gate_n, _ = boost_waves([0.9, 0.92, 0.95])
+    vectors = {"time": time, "v(xcore.smpa)": smp, "v(vdda)": vdda,
+               "v(xcore.xsampler.smpb)": vdda - smp, "v(xcore.xsampler.smpbc)": vdda - smp}
+    for side, gate in (("p", gate_p), ("n", gate_n)):
+        vectors[f"v(vin{side})"] = vin
+        vectors[f"v(xcore.top{side})"] = vin
+        for node in ("cbt", "cbb", "z", "ng"):
+            vectors[f"v(xcore.xsampler.xs{side}.{node})"] = np.zeros_like(time)
+        vectors[f"v(xcore.xsampler.xs{side}.g)"] = gate
+    fraction, side, frame = post.sampler_boost(vectors, frames=2)
+    assert fraction == pytest.approx(0.92, abs=1e-6)
+    assert (side, frame) == ("n", 1)
