@@ -56,12 +56,20 @@ XCORE vinp vinn smp cclk lo hi hi lo hi hi hi hi hi hi
 .control
 set num_threads=1
 set filetype=binary
+* Each side's nodes are saved under their schematic names and under those
+* of the extraction (xsp.g becomes xsp_g), because signoff renames probes
+* only through instances in the deck itself and the sampler sits in
+* sar_core. ngspice saves the ones that exist.
 save v(xcore.topp) v(xcore.topn) v(vinp) v(vinn) v(xcore.smpa) v(vdda)
 + v(xcore.xsampler.smpb) v(xcore.xsampler.smpbc)
 + v(xcore.xsampler.xsp.g) v(xcore.xsampler.xsp.cbt) v(xcore.xsampler.xsp.cbb)
 + v(xcore.xsampler.xsp.z) v(xcore.xsampler.xsp.ng)
 + v(xcore.xsampler.xsn.g) v(xcore.xsampler.xsn.cbt) v(xcore.xsampler.xsn.cbb)
 + v(xcore.xsampler.xsn.z) v(xcore.xsampler.xsn.ng)
++ v(xcore.xsampler.xsp_g) v(xcore.xsampler.xsp_cbt) v(xcore.xsampler.xsp_cbb)
++ v(xcore.xsampler.xsp_z) v(xcore.xsampler.xsp_ng)
++ v(xcore.xsampler.xsn_g) v(xcore.xsampler.xsn_cbt) v(xcore.xsampler.xsn_cbb)
++ v(xcore.xsampler.xsn_z) v(xcore.xsampler.xsn_ng)
 run
 write sampler_nodes.raw
 

@@ -66,8 +66,11 @@ XCORE vinp vinn smp cclk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 
 .control
 set num_threads=1
+* The sampler gates are named as in its extraction (xsp.g becomes xsp_g),
+* because signoff renames probes only through instances in the deck itself
+* and the sampler sits in sar_core.
 save v(xcore.topp) v(xcore.topn) v(vdda) v(xcore.smpd)
-+ v(xcore.xsampler.xsp.g) v(xcore.xsampler.xsn.g)
++ v(xcore.xsampler.xsp_g) v(xcore.xsampler.xsn_g)
 tran 0.5n 420n
 let vtop = v(xcore.topp) - v(xcore.topn)
 let lsb = 2 / 1024
@@ -92,8 +95,8 @@ let smpd_high = 0.9 * vsup
 let tgatep = 1
 let tgaten = 1
 let tsmpd = 0
-meas tran tgatep when v(xcore.xsampler.xsp.g)=$&gate_low fall=1
-meas tran tgaten when v(xcore.xsampler.xsn.g)=$&gate_low fall=1
+meas tran tgatep when v(xcore.xsampler.xsp_g)=$&gate_low fall=1
+meas tran tgaten when v(xcore.xsampler.xsn_g)=$&gate_low fall=1
 meas tran tsmpd  when v(xcore.smpd)=$&smpd_high fall=1
 let tgate = tgatep
 if tgaten > tgate

@@ -140,9 +140,22 @@ def side_nodes(vectors, side):
     names = {
         "vin": f"v(vin{side})", "vinx": f"v(vin{other})", "top": f"v(xcore.top{side})",
     }
+    nodes = {key: vector_of(vectors, name) for key, name in names.items()}
     for node in ("g", "cbt", "cbb", "z", "ng"):
-        names[node] = f"v(xcore.xsampler.xs{side}.{node})"
-    return {key: vector_of(vectors, name) for key, name in names.items()}
+        nodes[node] = inner_vector(vectors, f"xs{side}", node)
+    return nodes
+
+
+def inner_vector(vectors, instance, node):
+    """A node of a bootstrapped side, by its schematic name or, once the
+    sampler is extracted flat, by the name Magic gives it."""
+    found = [name for name in (f"v(xcore.xsampler.{instance}.{node})",
+                               f"v(xcore.xsampler.{instance}_{node})") if name in vectors]
+    if not found:
+        raise PostError(f"{instance}.{node} not in the raw file by either name")
+    if len(found) > 1:
+        raise PostError(f"{instance}.{node} in the raw file by both names")
+    return vectors[found[0]]
 
 
 def shared_nodes(vectors):

@@ -209,8 +209,19 @@ def test_boost_reads_the_core_nodes():
         vectors[f"v(vin{side})"] = vin
         vectors[f"v(xcore.top{side})"] = vin
         for node in ("cbt", "cbb", "z", "ng"):
-            vectors[f"v(xcore.xsampler.xs{side}.{node})"] = np.zeros_like(time)
-        vectors[f"v(xcore.xsampler.xs{side}.g)"] = gate
+            vectors[f"v(xcore.xsampler.xs{side}_{node})"] = np.zeros_like(time)
+        vectors[f"v(xcore.xsampler.xs{side}_g)"] = gate
     fraction, side, frame = post.sampler_boost(vectors, frames=2)
     assert fraction == pytest.approx(0.92, abs=1e-6)
     assert (side, frame) == ("n", 1)
+
+
+def test_inner_nodes_by_either_name():
+    wave = np.arange(3.0)
+    assert post.inner_vector({"v(xcore.xsampler.xsp.g)": wave}, "xsp", "g") is wave
+    assert post.inner_vector({"v(xcore.xsampler.xsn_cbb)": wave}, "xsn", "cbb") is wave
+    with pytest.raises(post.PostError, match="by either name"):
+        post.inner_vector({"v(xcore.xsampler.xsp_g)": wave}, "xsn", "g")
+    with pytest.raises(post.PostError, match="by both names"):
+        post.inner_vector({"v(xcore.xsampler.xsp.g)": wave, "v(xcore.xsampler.xsp_g)": wave},
+                          "xsp", "g")
