@@ -35,6 +35,7 @@ cdac: venv
 # ---- layout --------------------------------------------------------------
 gds: venv
 	$(PYTHON) scripts/draw_cdac.py
+	$(PYTHON) scripts/draw_sampler.py
 
 # ---- whole converter at typical ------------------------------------------
 converter: all

@@ -13,13 +13,14 @@
 * still holds the last sample, and |VGD| of XMS reaches 1.44 V at tt.
 .subckt sar_boot_side VIN TOP SMP SMPB SMPBC VDDA VSS
 XMS  TOP  G     VIN  VSS  sg13_lv_nmos w=2u    l=0.13u ng=2 $ Ron 830 ohm at ss_cold, VIN 1 V; leakage sets the ff_hot droop
-XC1  CBT  CBB   cap_cmim w=14u l=14u                         $ 296 fF against about 20 fF on G and CBT, VGS 0.93 VDDA
+XC1  CBT  CBB   cap_cmim w=14u l=14u                         $ 296 fF; VGS 0.90 to 0.92 VDDA once drawn
 
 * hold: CB to VDDA, G to VSS
 XMCP CBT  G     VDDA CBT  sg13_lv_pmos w=0.5u  l=0.13u      $ recharges CB within a few ns of the 328 ns hold
-XMCN CBB  SMPBC VSS  VSS  sg13_lv_nmos w=4u    l=0.13u      $ holds CBB within 20 mV of VSS while G charges
+XMCN CBB  SMPBC VSS  VSS  sg13_lv_nmos w=8u    l=0.13u ng=2 $ holds CBB within 15 mV of VSS while G charges; 4u let CBT pass VDDA
 XMGP G    VDDA  NG   VSS  sg13_lv_nmos w=3u    l=0.13u      $ 3x XMGN keeps NG up as G falls, |VDS| under 1.58 V
 XMGN NG   SMPB  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u      $ G falls in 0.07 to 0.11 ns, the sampling edge
+XCB  SMPB VSS   cap_cmim w=1.15u l=1.15u                     $ 2 fF keeps the SMP edge kick on SMPB under VDDA
 XMZP Z    SMP   VDDA VDDA sg13_lv_pmos w=0.5u  l=0.13u      $ beats XMZF at hold start; wider kicks Z above VDDA
 
 * track: CB across gate and source
@@ -28,12 +29,6 @@ XMB  CBB  G     VIN  VSS  sg13_lv_nmos w=0.15u l=4u         $ CBB settles in abo
 XMZK Z    SMP   CBB  VSS  sg13_lv_nmos w=0.5u  l=0.13u      $ pulls Z to CBB to start XMT
 XMZF Z    G     CBB  VSS  sg13_lv_nmos w=0.15u l=0.13u      $ holds Z on CBB above VDDA - Vth; carries no current
 XCZ  Z    VSS   cap_cmim w=1.4u l=1.4u                       $ 3 fF damps the SMP edge kick on Z
-
-* wiring estimates
-CWG   G   VSS 2f
-CWCBT CBT VSS 3f $ includes the n-wells of XMCP and XMT
-CWCBB CBB VSS 2f
-CWZ   Z   VSS 0.5f
 .ends sar_boot_side
 
 * ------------------------------------------------------------------------------
@@ -42,7 +37,7 @@ CWZ   Z   VSS 0.5f
 .subckt sar_sampler VINP VINN TOPP TOPN SMP VDDA VSS
 
 * gate pull-down clock
-XINVN SMPB  SMP VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u $ drives the two XMGN gates, 2 um
+XINVN SMPB  SMP VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u $ slow, so XMGN holds G until Z has fallen
 XINVP SMPB  SMP VDDA VDDA sg13_lv_pmos w=1u   l=0.13u
 
 * bottom-plate clock
@@ -61,9 +56,4 @@ XSN VINN TOPN SMP SMPB SMPBC VDDA VSS sar_boot_side
 * cross dummies, same size as XMS, cancel the hold feedthrough
 XDP TOPP VSS VINN VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XDN TOPN VSS VINP VSS sg13_lv_nmos w=2u l=0.13u ng=2
-
-* wiring estimates
-CWSMP   SMP   VSS 4f
-CWSMPB  SMPB  VSS 3f
-CWSMPBC SMPBC VSS 2f
 .ends sar_sampler
