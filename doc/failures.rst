@@ -634,3 +634,87 @@ Fix
    offset decks of ``make signoff`` at commit db3ab3a ran through, sample 5
    of section 16 among them, and gave the same ten codes. A leak of 1e-12 S
    takes 0.05 uV from a top plate over the hold, far under an LSB.
+
+35. Sampler pin shorted to VSS in the first drawing
+===================================================
+
+Seen
+   LVS of the first drawing of sar_sampler (``signoff run`` on the
+   sampler alone, ``--only drc,lvs``) reported the ports SMP and VSS
+   shorted on the substrate's net. A connectivity pass of the same GDS in
+   KLayout kept the two nets apart.
+
+Cause
+   The Via1 of the SMP pin's stack lay 0.18 um from the Via1 on XICN's
+   source, under the 0.22 um of V1.b, which DRC also reported. Magic read
+   the two cuts as one contact.
+
+Fix
+   The SMP stack was moved 0.67 um from XICN's source. DRC then passed and
+   LVS matched 33 devices and 7 ports.
+
+36. Sampler gate probes missing on the extraction
+=================================================
+
+Seen
+   The first ``signoff sim signoff/sampler.toml sampler --corner tt`` on
+   the extracted sampler ended in the post script with
+   "v(xcore.xsampler.xsp.g) not in the raw file".
+
+Cause
+   signoff renames probes of inner nets (xsp.g to xsp_g) only through
+   instances written in the deck itself. Both the sampler and the settling
+   decks reach the sampler through sar_core, which they include.
+
+Fix
+   The sampler deck saves each side's nodes under both names, since
+   ngspice saves only those that exist, and ``scripts/sampler_post.py``
+   takes the one that is there and fails on none or both. The settling deck
+   names the extracted gates (xsp_g, xsn_g).
+
+37. Sampler stress margin negative once drawn
+=============================================
+
+Seen
+   On the first extraction the stress margin was -21.7 mV at tt and
+   -24.8 mV at ff_hot (7.7 mV on the schematic at tt). XMCP set it at the
+   start of tracking, with CBT 15 mV above VDDA while G dipped to -45 mV.
+   After the first layout changes XMGN set it instead, with SMPB kicked
+   above the SMP peak by the rising SMP edge (-8.4 mV at tt, -12.0 mV at
+   ss_cold).
+
+Cause
+   Wiring that the estimates did not hold. The extraction put 0.72 fF
+   between Z and G, 0.3 fF of it where XMT's gate head sat beside XMCP's,
+   and 0.34 fF between SMP and SMPB, where the SMPB lines crossed the SMP
+   gate lines of the axis devices. Z also carried 3.7 fF of wiring against
+   the 0.5 fF estimate, so it fell after XMGN had released G, and G floated
+   down with it.
+
+Fix
+   In the drawing, XMT and XMCP were moved apart with the CBT well tap
+   between them, Z was routed on Metal4, and the axis devices were placed
+   so that SMPB reaches them without crossing an SMP line, which left
+   0.31 fF from Z to G and 0.20 fF from SMP to SMPB. In the circuit, XINVN
+   went to 0.3 um, so that XMGN holds G until Z has fallen, XMCN to 8 um
+   (two fingers), which holds CBB within 15 mV of VSS, and each side got
+   XCB, 2 fF on SMPB. ``signoff sim signoff/sampler.toml sampler`` then gave
+   12.7 mV at tt, 9.2 mV at ff_hot and 9.5 mV at ss_cold.
+
+38. Magic did not finish the sampler's extraction
+=================================================
+
+Seen
+   After XMCP was moved 1.2 um along the row, Magic ran for 11 minutes on
+   the sampler's extraction without ending and was stopped by hand. The
+   same layout with XMCP moved 0.8 um was extracted in a second.
+
+Cause
+   Not found. The move had shifted every row device against axis devices
+   and wiring that the script still placed at fixed columns, so the
+   drawing held shorted and misaligned shapes.
+
+Fix
+   The script places the axis devices and every column that meets them
+   from the gate of XMGN, so a change in the row moves them together.
+   DRC, LVS and the extraction then ran in seconds.
