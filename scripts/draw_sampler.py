@@ -230,8 +230,9 @@ def top_via(canvas, x, y):
 # ------------------------------------------------------------------------------
 # one bootstrapped side
 # ------------------------------------------------------------------------------
-X_STRAP_OWN   = 0.60   # own top plate strap, left of the dummy's
-X_STRAP_OTHER = 1.40
+X_STRAP_OWN   = 0.30   # own top plate strap, left of the dummy's
+X_STRAP_OTHER = 1.50
+TOP_LEVEL     = 4      # own top plate's track, away from the dummy's at L[1]
 X_DUMMY       = 2.20
 X_RING        = -0.40  # substrate ring, left and right Activ edges
 JOG_Y         = -0.90
@@ -300,7 +301,7 @@ def draw_side(canvas):
 
     # columns up to their tracks, each with a Via1
     columns = [
-        ("XD", 0, L[0]), ("XD", 1, L[1]), ("XD", 2, L[0]), ("XMS", 1, L[2]), ("XMS", 2, L[0]),
+        ("XD", 0, L[0]), ("XD", 1, L[1]), ("XD", 2, L[0]), ("XMS", 1, L[TOP_LEVEL]), ("XMS", 2, L[0]),
         ("XMCP", 0, L[0]), ("XMCP", 1, L[2]), ("XMT", 0, L[2]), ("XMT", 1, L[1]),
         ("XMZF", 0, L[3]), ("XMZF", 1, CBB_TRACK),
         ("XMGP", 0, L[1]), ("XMGP", 1, L[0]), ("XMGN", 0, L[0]), ("XMGN", 1, L[1]),
@@ -335,7 +336,7 @@ def draw_side(canvas):
     cols = {(name, index): d[name].col(index) for name, index, _ in columns}
     canvas.hwire(METAL2, cols["XD", 0], cols["XMS", 2], L[0])                     # VIN
     canvas.hwire(METAL2, X_STRAP_OTHER, cols["XD", 1], L[1])                      # other TOP
-    canvas.hwire(METAL2, X_STRAP_OWN, cols["XMS", 1], L[2])                       # TOP
+    canvas.hwire(METAL2, X_STRAP_OWN, cols["XMS", 1], L[TOP_LEVEL])               # TOP
     canvas.hwire(METAL2, cols["XMT", 1], cols["XMGP", 0], L[1])                   # G
     canvas.hwire(METAL2, cols["XMCP", 1], cols["XMT", 0], L[2])                   # CBT
     canvas.hwire(METAL2, cols["XMGP", 1], cols["XMGN", 0], L[0])                  # NG
@@ -348,7 +349,7 @@ def draw_side(canvas):
         canvas.stack(column, L[3], 2, 4)
 
     # top-plate straps: Via2 and Via3 up to the Metal4 straps of the top cell
-    for x, y in ((X_STRAP_OWN, L[2]), (X_STRAP_OTHER, L[1])):
+    for x, y in ((X_STRAP_OWN, L[TOP_LEVEL]), (X_STRAP_OTHER, L[1])):
         canvas.stack(x, y, 2, 4)
 
     # VIN on Metal4 to the far side
@@ -598,7 +599,7 @@ def draw_straps(canvas):
     """Top-plate straps at the side that faces the DAC. Each side's own and
     cross-dummy columns swap places at the axis, so TOPN crosses TOPP there
     on Metal3."""
-    own = ROW_Y + L[2]
+    own = ROW_Y + L[TOP_LEVEL]
     other = ROW_Y + L[1]
     # TOPP: own strap of side P, cross dummy of side N
     canvas.vwire(METAL4, X_STRAP_OWN, own, 0)
