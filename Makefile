@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables cdac gds converter crossings levels-mismatch timing-plot datasheet test pytest
+.PHONY: all venv tables cdac gds layout-plots converter crossings levels-mismatch timing-plot datasheet test pytest
 .PHONY: signoff clean
 
 all: venv tables cdac gds cosim model
@@ -37,6 +37,12 @@ gds: venv
 	$(PYTHON) scripts/draw_cdac.py
 	$(PYTHON) scripts/draw_sampler.py
 	$(PYTHON) scripts/draw_comparator.py
+
+# ---- layout pictures of the datasheet -----------------------------------------
+layout-plots: gds
+	$(PYTHON) scripts/plot_cdac.py build/gds/sar_cdac.gds doc/cdac_layout.png
+	$(PYTHON) scripts/plot_layout.py build/gds/sar_sampler.gds doc/sampler_layout.png --width 360
+	$(PYTHON) scripts/plot_layout.py build/gds/sar_comparator.gds doc/comparator_layout.png --width 640
 
 # ---- whole converter at typical ------------------------------------------
 converter: all

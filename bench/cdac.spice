@@ -2,9 +2,6 @@ varsar10 cdac: unit, group weights and top-plate load of the drawn array at hold
 * ------------------------------------------------------------------------------
 * cdac.spice  capacitances of sar_cdac from its port currents
 * ------------------------------------------------------------------------------
-.include spice/sar_sampler.spice
-.include spice/sar_comparator.spice
-
 * supplies and hold state: sampler open, comparator in reset
 VDDA  vdda 0 {vdd}
 VSMP  smp  0 0
