@@ -4,6 +4,10 @@ varsar10 sampler: held samples of a near-Nyquist sine on the loaded DAC
 * ------------------------------------------------------------------------------
 .include spice/sar_core.spice
 
+* The converter decks' options, because with the drawn comparator the run
+* stopped at ss_cold with "timestep too small" on VDDA as SMP rose.
+.include bench/options.inc
+
 * ------------------------------------------------------------------------------
 * stimulus
 * ------------------------------------------------------------------------------
