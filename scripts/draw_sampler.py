@@ -232,10 +232,14 @@ def top_via(canvas, x, y):
 # ------------------------------------------------------------------------------
 X_STRAP_OWN   = 0.30   # own top plate strap, left of the dummy's
 X_STRAP_OTHER = 1.50
+X_SHIELD      = 0.90   # VSS line between the two straps
 TOP_LEVEL     = 4      # own top plate's track, away from the dummy's at L[1]
+SHIELD_LEVEL  = 1.20   # VSS track between the two top-plate tracks
+SHIELD_END    = 0.46   # shield's via onto the crossing plate, off the axis
 X_DUMMY       = 2.20
 X_RING        = -0.40  # substrate ring, left and right Activ edges
 JOG_Y         = -0.90
+HOP_Y         = 1.25   # TOPN's stacks down to its hop under the crossing
 SMP_LINE      = 1.35   # gate heads of the axis devices, either side of the axis
 XMZP_VIA      = 0.60   # XMZP of each side, its strips' vias off the axis
 
@@ -351,6 +355,14 @@ def draw_side(canvas):
     # top-plate straps: Via2 and Via3 up to the Metal4 straps of the top cell
     for x, y in ((X_STRAP_OWN, L[TOP_LEVEL]), (X_STRAP_OTHER, L[1])):
         canvas.stack(x, y, 2, 4)
+
+    # VSS shield between the top plates, from the track between their row
+    # tracks down past the tap strip to the plate over the crossing
+    canvas.hwire(METAL2, X_SHIELD, cols["XMS", 1], SHIELD_LEVEL)
+    canvas.stack(X_SHIELD, SHIELD_LEVEL, 2, 4)
+    canvas.vwire(METAL4, X_SHIELD, SHIELD_LEVEL, -ROW_Y + SHIELD_END)
+    canvas.stack(X_SHIELD, TAP_Y + 0.15, 1, 4)
+    canvas.cut(VIA3, X_SHIELD, -ROW_Y + SHIELD_END)
 
     # VIN on Metal4 to the far side
     for x in (cols["XMS", 2], x_source):
@@ -597,21 +609,38 @@ def draw_axis(canvas, reach):
 
 def draw_straps(canvas):
     """Top-plate straps at the side that faces the DAC. Each side's own and
-    cross-dummy columns swap places at the axis, so TOPN crosses TOPP there
-    on Metal3."""
+    cross-dummy columns swap places at the axis. TOPP crosses on Metal4 and
+    TOPN under it on Metal2, with a VSS plate on Metal3 between them."""
     own = ROW_Y + L[TOP_LEVEL]
     other = ROW_Y + L[1]
+
     # TOPP: own strap of side P, cross dummy of side N
     canvas.vwire(METAL4, X_STRAP_OWN, own, 0)
     canvas.hwire(METAL4, X_STRAP_OWN, X_STRAP_OTHER, 0)
     canvas.vwire(METAL4, X_STRAP_OTHER, 0, -other)
+
     # TOPN: cross dummy of side P, own strap of side N
-    canvas.vwire(METAL4, X_STRAP_OTHER, other, 0.60)
-    canvas.cut(VIA3, X_STRAP_OTHER, 0.60)
-    canvas.vwire(METAL3, X_STRAP_OTHER, 0.60, -0.60)
-    canvas.hwire(METAL3, X_STRAP_OTHER, X_STRAP_OWN, -0.60)
-    canvas.cut(VIA3, X_STRAP_OWN, -0.60)
-    canvas.vwire(METAL4, X_STRAP_OWN, -0.60, -own)
+    canvas.vwire(METAL4, X_STRAP_OTHER, other, HOP_Y)
+    canvas.stack(X_STRAP_OTHER, HOP_Y, 2, 4)
+    canvas.box(METAL2, X_SHIELD - WIRE / 2, HOP_Y - WIRE / 2, X_STRAP_OTHER + END, HOP_Y + WIRE / 2)
+    canvas.box(METAL2, X_SHIELD - WIRE / 2, -HOP_Y - WIRE / 2, X_SHIELD + WIRE / 2, HOP_Y + WIRE / 2)
+    canvas.box(METAL2, X_STRAP_OWN - END, -HOP_Y - WIRE / 2, X_SHIELD + WIRE / 2, -HOP_Y + WIRE / 2)
+    canvas.stack(X_STRAP_OWN, -HOP_Y, 2, 4)
+    canvas.vwire(METAL4, X_STRAP_OWN, -HOP_Y, -own)
+
+    # VSS plates on Metal1, Metal3 and Metal5, cut back around TOPN's two
+    # stacks. Each crossing line then runs between two plates one level away,
+    # which keeps the plates' own capacitance to VSS alike.
+    x1, x2 = X_STRAP_OWN - 0.30, X_STRAP_OTHER + 0.30
+    clear = PAD / 2 + 0.45
+    inner, outer = HOP_Y - clear, HOP_Y + 0.30
+    for metal in (METAL1, METAL3, METAL5):
+        canvas.box(metal, x1, -inner, x2, inner)
+        canvas.box(metal, x1, inner, X_STRAP_OTHER - clear, outer)
+        canvas.box(metal, X_STRAP_OWN + clear, -outer, x2, -inner)
+    canvas.box(METAL1, X_RING + 0.02, -inner, x1, outer)
+    for sign in (1, -1):
+        canvas.cut(VIA4, X_SHIELD, sign * SHIELD_END)
 
 
 def draw_ring(canvas, y_top, x_right):
