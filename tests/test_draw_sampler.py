@@ -117,6 +117,46 @@ def test_ports_labelled_top_plates_facing_the_dac(drawn):
     assert labels["TOPP"].y > 0 > labels["TOPN"].y
 
 
+def metal_nets(drawn):
+    layout, top = drawn
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    order = [draw_sampler.METAL1, draw_sampler.VIA1, draw_sampler.METAL2, draw_sampler.VIA2,
+             draw_sampler.METAL3, draw_sampler.VIA3, draw_sampler.METAL4, draw_sampler.VIA4,
+             draw_sampler.METAL5]
+    layers = [l2n.make_layer(layout.layer(*layer)) for layer in order]
+    for layer in layers:
+        l2n.connect(layer)
+    for lower, upper in zip(layers, layers[1:]):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+    return l2n, dict(zip(order, layers))
+
+
+def test_top_plates_apart_or_shielded(drawn):
+    l2n, layers = metal_nets(drawn)
+    metals = draw_sampler.METALS
+    m1, m4 = layers[draw_sampler.METAL1], layers[draw_sampler.METAL4]
+    topp = l2n.probe_net(m4, db.DPoint(draw_sampler.X_STRAP_OWN, draw_sampler.ROW_Y - 1.0))
+    topn = l2n.probe_net(m4, db.DPoint(draw_sampler.X_STRAP_OWN, -draw_sampler.ROW_Y + 1.0))
+    vss = l2n.probe_net(m1, db.DPoint(draw_sampler.X_RING + 0.15, 0))
+    assert len({topp.cluster_id, topn.cluster_id, vss.cluster_id}) == 3
+
+    def shapes(net, metal):
+        return l2n.shapes_of_net(net, layers[metal], True)
+
+    # same metal: 0.5 um apart; where they cross, a VSS plate in between
+    for index, lower in enumerate(metals):
+        assert shapes(topp, lower).separation_check(shapes(topn, lower), 500).is_empty()
+        for upper in metals[index + 1:]:
+            for first, second in ((topp, topn), (topn, topp)):
+                crossing = shapes(first, lower) & shapes(second, upper)
+                if crossing.is_empty():
+                    continue
+                between = metals[index + 1:metals.index(upper)]
+                covered = [crossing.sized(300) - shapes(vss, metal) for metal in between]
+                assert any(rest.is_empty() for rest in covered), (lower, upper)
+
+
 def test_long_xmb_drawn_with_contacts():
     layout = db.Layout()
     cell = layout.create_cell("nmos", "SG13_dev", {"w": "0.15u", "l": "4u", "ng": "1"})
