@@ -886,3 +886,46 @@ Fix
    The script places the axis devices and every column that meets them
    from the gate of XMGN, so a change in the row moves them together.
    DRC, LVS and the extraction then ran in seconds.
+
+45. Sampler top plates coupled through their straps
+===================================================
+
+Seen
+   The topplate_coupling row of ``signoff/cdac.toml`` read 4.4 to 4.8 fF
+   against its limit of 1 fF. The sampler's extraction
+   (``signoff extract signoff/sampler.toml sar_sampler``) held 0.657 fF of
+   wiring capacitance from TOPP to TOPN.
+
+Cause
+   The cross dummies take each top plate to the other side's row, so the
+   two straps ran the height of the block 1.0 um apart on Metal4, and TOPN
+   crossed TOPP on Metal3, one level below it. Trial drawings extracted in
+   the same way put about 0.35 fF on the parallel straps, 0.14 fF on the
+   Metal2 row tracks of the two plates, which lie 1.06 um apart above each
+   switch, and 0.08 fF on the crossing.
+
+Fix
+   A VSS line on Metal4 was placed between the straps and tied to each
+   substrate strip, and a VSS track on Metal2 between the row tracks. TOPN
+   now crosses on Metal2 under a VSS plate on Metal3. Further VSS plates on
+   Metal1 and Metal5 were added, so that each crossing line runs between two
+   plates, and the plates are cut back 0.45 um around TOPN's stacks. Without
+   the Metal1 and Metal5 plates the two top plates differed by 37 aF to VSS.
+   The block's area is unchanged. The figures of the extraction are given
+   below.
+
+   ============================  ======  =====  ====
+   Figure                        Before  After  Unit
+   ============================  ======  =====  ====
+   TOPP to TOPN, wiring          657     45     aF
+   TOPP to VSS, wiring           949     2963   aF
+   TOPN to VSS, wiring           985     2948   aF
+   ============================  ======  =====  ====
+
+   Most of the remaining 45 aF lies between the switch and dummy drains of
+   each row, which share one VIN strip. ``signoff run -j 2
+   signoff/sampler.toml`` then passed, with a stress margin of 12.5 mV at
+   tt, 9.2 mV at ss_cold and 9.2 mV at ff_hot (12.6, 8.6 and 9.2 mV before).
+   ``signoff sim signoff/cdac.toml cdac --corner tt`` gave 3.76 fF of
+   topplate_coupling, which is still over the limit because of the
+   comparator's input wiring. The other corners of that bench were not run.
