@@ -48,6 +48,12 @@ XTHI  hi   vddd 0 sg13g2_tiehi
 XCORE vinp vinn smp cclk lo hi hi lo hi hi hi hi hi hi
 + lo hi hi lo hi hi hi hi hi hi outp outn vref vdda 0 sar_core
 
+* In reset both comparator tails float, and at ff_hot the operating point of
+* the drawn comparator failed on them and fell back to a transient one. The
+* hints name the extracted nets, so a run on the schematic ignores them.
+.nodeset v(xcore.xcomp.xs1_tail)=0.1 v(xcore.xcomp.xs2_tail)=1.0
+.nodeset v(xcore.xcomp.xs2_lp)=0 v(xcore.xcomp.xs2_ln)=0
+
 * ------------------------------------------------------------------------------
 * run
 * ------------------------------------------------------------------------------
