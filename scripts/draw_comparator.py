@@ -58,15 +58,20 @@ PAIR_LENGTH  = 0.3
 PAIR_FINGERS = 6          # dummy, ABBA, dummy in each row
 ROW_GAP      = 0.7        # axis to the edge of each row
 DRAIN_LINE   = 0.41       # DP and DN lines between the rows
-NEAR_LINE    = 2.10       # gate lines beyond the rows
-FAR_LINE     = 2.55
+NEAR_LINE    = 2.10       # inner gates, Metal4
+FAR_LINE     = 3.03       # outer gates, Metal2
+SHIELD_LINE  = 2.61       # VSS on Metal2 between them
 CROSS_X      = 0.68       # Metal3 crossings of DP and DN
 DRAIN_REACH  = 2.20       # half length of the DP and DN lines
 GATE_REACH   = 2.60       # INP and INN lines
-INP_JOIN_X   = -3.6
-INN_JOIN_X   = -4.2
-RING_INNER   = 2.95
+INP_JOIN_X   = -3.8
+SHIELD_X     = -4.35      # VSS between the two joins
+INN_JOIN_X   = -4.9
+RING_INNER   = 2.95       # sides
+RING_TOP     = 3.40       # top and bottom, clear of the far lines
 RING_WIDTH   = 0.36
+PLANE_BOTTOM = 1.70       # Metal3 shield over the gate lines
+PLANE_SIDE   = 3.10
 RING_STACK_X = 2.9        # VSS of the ring up to the MIM plate, clear of DP
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
@@ -234,7 +239,7 @@ class Placed:
 # ------------------------------------------------------------------------------
 # floorplan (um): the axis is y = 0 with the P side above it
 # ------------------------------------------------------------------------------
-LEFT_EDGE    = -4.6
+LEFT_EDGE    = -5.3
 RIGHT_EDGE   = 15.5
 TOP_EDGE     = 5.0
 
@@ -290,6 +295,24 @@ def wire(sheet, x1, y1, x2, y2, width=0.16):
         sheet.box(METAL1, min(x1, x2), y1 - width / 2, max(x1, x2), y1 + width / 2)
     else:
         sheet.box(METAL1, x1 - width / 2, min(y1, y2), x1 + width / 2, max(y1, y2))
+
+
+def plane(sheet, layer, x1, y1, x2, y2, holes):
+    """A box less a square around each stack in holes, so that the stack clears it."""
+    clear = STACK_PAD / 2 + 0.21
+    pieces = [(x1, y1, x2, y2)]
+    for hx, hy in holes:
+        cut = (hx - clear, hy - clear, hx + clear, hy + clear)
+        left = []
+        for a, b, c, d in pieces:
+            if cut[0] >= c or cut[2] <= a or cut[1] >= d or cut[3] <= b:
+                left.append((a, b, c, d))
+                continue
+            left += [(a, b, cut[0], d), (cut[2], b, c, d),
+                     (max(a, cut[0]), b, min(c, cut[2]), cut[1]), (max(a, cut[0]), cut[3], min(c, cut[2]), d)]
+        pieces = [piece for piece in left if piece[2] - piece[0] > 1e-6 and piece[3] - piece[1] > 1e-6]
+    for piece in pieces:
+        sheet.box(layer, *piece)
 
 
 def stack(sheet, x, y, low, high, along="y"):
@@ -349,14 +372,24 @@ def draw_pair(kit, half, whole, side):
     partner = {"XMIP": "XMIN", "XMIN": "XMIP", "XMDP": "XMDN"}
     fingers = [(role, x, row_y) for role, x in zip(roles, gates)]
     fingers += [(partner[role], -x, -y) for role, x, y in fingers]
-    for index in (1, 4):
-        half.gate_contact(gates[index], NEAR_LINE, poly_top)
-        half.square(VIA1, gates[index], NEAR_LINE, VIA_SIZE)
+
+    # The inner gates join on Metal1 and rise to Metal4, and the outer gates
+    # take Metal2 beyond them, so that no gate of one input runs under a line
+    # of the other. A VSS plane on Metal3 lies between the two lines.
     for index in (2, 3):
+        half.gate_contact(gates[index], NEAR_LINE, poly_top)
+    half.box(METAL1, gates[2], NEAR_LINE - PAD_SHORT / 2, gates[3], NEAR_LINE + PAD_SHORT / 2)
+    stack(half, 0.0, NEAR_LINE, 1, 4, along="x")
+    half.box(METAL4, -GATE_REACH, NEAR_LINE - LINE / 2, GATE_REACH, NEAR_LINE + LINE / 2)
+    for index in (1, 4):
         half.gate_contact(gates[index], FAR_LINE, poly_top)
         half.square(VIA1, gates[index], FAR_LINE, VIA_SIZE)
-    for y in (NEAR_LINE, FAR_LINE):
-        half.box(METAL2, -GATE_REACH, y - LINE / 2, GATE_REACH, y + LINE / 2)
+    half.box(METAL2, -GATE_REACH, FAR_LINE - LINE / 2, GATE_REACH, FAR_LINE + LINE / 2)
+    half.box(METAL2, -GATE_REACH, SHIELD_LINE - LINE / 2, GATE_REACH, SHIELD_LINE + LINE / 2)
+    for x in (-1.5, 1.5):
+        half.square(VIA2, x, SHIELD_LINE, VIA_SIZE)
+    top_plane = RING_TOP + RING_WIDTH / 2 + STACK_PAD / 2
+    plane(half, METAL3, -PLANE_SIDE, PLANE_BOTTOM, PLANE_SIDE, top_plane, [(0.0, NEAR_LINE)])
 
     # Dummies with gate and outer strip on the ring. A dummy with all three
     # ends on DP would be left out of LVS, but Magic gives one of its ends no
@@ -375,36 +408,65 @@ def draw_pair(kit, half, whole, side):
         whole.rect(METAL1, strips[index], 0.0, PAD_SHORT, PAD_LONG)
 
     # guard ring, p+ tied to VSS
-    outer = RING_INNER + RING_WIDTH
-    for layer, inner, outside in ((ACTIV, RING_INNER, outer), (METAL1, RING_INNER + 0.05, outer - 0.05),
-                                  (PSD, RING_INNER - 0.03, outer + 0.03)):
+    for layer, grow in ((ACTIV, 0.0), (METAL1, -0.05), (PSD, 0.03)):
+        side_x, side_y = RING_INNER - grow, RING_TOP - grow
+        outer_x, outer_y = RING_INNER + RING_WIDTH + grow, RING_TOP + RING_WIDTH + grow
         for sign in (1, -1):
-            whole.box(layer, -outside, sign * inner, outside, sign * outside)
-            whole.box(layer, sign * inner, -outside, sign * outside, outside)
-    middle = RING_INNER + RING_WIDTH / 2
-    count = int(2 * middle / 0.36)
+            whole.box(layer, -outer_x, sign * side_y, outer_x, sign * outer_y)
+            whole.box(layer, sign * side_x, -outer_y, sign * outer_x, outer_y)
+    middle_x = RING_INNER + RING_WIDTH / 2
+    middle_y = RING_TOP + RING_WIDTH / 2
+    count = int(2 * middle_x / 0.36)
     for index in range(count + 1):
         offset = snap((index - count / 2) * 0.36)
         for sign in (1, -1):
-            whole.square(CONT, offset, sign * middle, CONT_SIZE)
-            if abs(offset) < middle - 0.3:
-                whole.square(CONT, sign * middle, offset, CONT_SIZE)
+            whole.square(CONT, offset, sign * middle_y, CONT_SIZE)
+    count = int(2 * middle_y / 0.36)
+    for index in range(count + 1):
+        offset = snap((index - count / 2) * 0.36)
+        if abs(offset) < middle_y - 0.3:
+            for sign in (1, -1):
+                whole.square(CONT, sign * middle_x, offset, CONT_SIZE)
 
     # The two lines of each input join outside the ring, on the side away from
-    # DP and DN. The joins cross, so INN joins further out, and both far lines
-    # run out to the outer join to keep their lengths equal.
+    # DP and DN. The far line of each row runs on Metal2 to its port, and the
+    # near line on Metal4 to a Metal2 riser that climbs to the far line of the
+    # other row. The joins cross, so INN joins further out, and both near
+    # lines run out to the outer join to keep their lengths equal.
     for sign, join in ((1, INP_JOIN_X), (-1, INN_JOIN_X)):
-        near, far = sign * NEAR_LINE, -sign * FAR_LINE
-        whole.box(METAL2, LEFT_EDGE, near - LINE / 2, -GATE_REACH, near + LINE / 2)
-        line(whole, METAL2, INN_JOIN_X, far, -GATE_REACH + PAD_LINE, far)
-        for y in (near, far):
-            whole.square(VIA2, join, y, VIA_SIZE)
-        line(whole, METAL3, join, near, join, far)
+        port, near = sign * FAR_LINE, -sign * NEAR_LINE
+        whole.box(METAL2, LEFT_EDGE, port - LINE / 2, -GATE_REACH, port + LINE / 2)
+        line(whole, METAL4, INN_JOIN_X, near, -GATE_REACH + PAD_LINE, near)
+        stack(whole, join, near, 2, 4)
+        line(whole, METAL2, join, near, join, port)
+
+    # VSS riser between the joins, with arms between each stack and the port line above or below it
+    whole.box(METAL2, SHIELD_X - LINE / 2, -SHIELD_LINE - LINE / 2, SHIELD_X + LINE / 2, SHIELD_LINE + LINE / 2)
+    for sign, join in ((1, INN_JOIN_X), (-1, INP_JOIN_X)):
+        y = sign * SHIELD_LINE
+        whole.box(METAL2, SHIELD_X, y - LINE / 2, join - sign * 0.3, y + LINE / 2)
+    for y in (-1.5, 0.0, 1.5):
+        whole.square(VIA2, SHIELD_X, y, VIA_SIZE)
+
+    # Metal3 plane over the joins, tied to the ring
+    holes = [(INP_JOIN_X, -NEAR_LINE), (INN_JOIN_X, NEAR_LINE)]
+    plane(whole, METAL3, INN_JOIN_X - 0.35, -top_plane, -PLANE_SIDE, top_plane, holes)
+    for y in (-1.2, 0.0, 1.2):
+        stack(whole, -middle_x, y, 1, 3)
+    for x in (-2.0, 0.0, 2.0):
+        for sign in (1, -1):
+            stack(whole, x, sign * middle_y, 1, 3, along="x")
+
+    # Metal4 lines on one layer couple across the whole halo of the
+    # extraction, so the near lines of the two rows, 4 um apart, are kept
+    # apart by a VSS line on the axis.
+    line(whole, METAL4, INN_JOIN_X, 0.0, GATE_REACH - PAD_LINE, 0.0)
+    whole.square(VIA3, SHIELD_X, 0.0, VIA_SIZE)
 
     # DP out to the right, the ring to the MIM plate
     line(side, METAL2, DRAIN_REACH - PAD_LINE, DRAIN_LINE, DP_RISER_X, DRAIN_LINE)
-    stack(side, RING_STACK_X, middle, 1, 4)
-    side.square(VIA4, RING_STACK_X, middle, VIA_SIZE)
+    stack(side, RING_STACK_X, middle_y, 1, 4)
+    side.square(VIA4, RING_STACK_X, middle_y, VIA_SIZE)
     return fingers
 
 
@@ -648,8 +710,8 @@ def draw_rails(whole, top):
 # ------------------------------------------------------------------------------
 PORTS = [
     # name, layer, x, y, width, height
-    ("INP",  METAL2, LEFT_EDGE + 0.2, NEAR_LINE, 0.4, LINE),
-    ("INN",  METAL2, LEFT_EDGE + 0.2, -NEAR_LINE, 0.4, LINE),
+    ("INP",  METAL2, LEFT_EDGE + 0.2, FAR_LINE, 0.4, LINE),
+    ("INN",  METAL2, LEFT_EDGE + 0.2, -FAR_LINE, 0.4, LINE),
     ("CCLK", METAL3, RIGHT_EDGE - 0.2, 0.0, 0.4, LINE),
     ("VDDA", METAL4, sum(VDDA_RAIL) / 2, 0.0, VDDA_RAIL[1] - VDDA_RAIL[0], 2.0),
     ("VSS",  METAL4, sum(VSS_RAIL) / 2, 0.0, VSS_RAIL[1] - VSS_RAIL[0], 2.0),

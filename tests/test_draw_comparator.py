@@ -85,7 +85,7 @@ def test_fingers_are_the_drawn_gates(drawn):
 def test_pair_is_its_own_turned_image(drawn):
     """Inside the ring, every shape of DP and INP has a turned twin in DN and INN."""
     layout, _ = drawn
-    inside = box(-drawing.DRAIN_REACH, -drawing.RING_INNER, drawing.DRAIN_REACH, drawing.RING_INNER)
+    inside = box(-drawing.DRAIN_REACH, -drawing.RING_TOP, drawing.DRAIN_REACH, drawing.RING_TOP)
     turn = db.ICplxTrans(1, 180, False, 0, 0)
     for layer in drawn_layers(layout):
         shapes = region(layout, *layer)
@@ -96,12 +96,12 @@ def test_pair_is_its_own_turned_image(drawn):
 # mirror symmetry
 # ------------------------------------------------------------------------------
 def allowed_asymmetry():
-    """The turned cores and the crossing of the input joins, the only places off the mirror."""
+    """The turned cores and the ends of the input joins, the only places off the mirror."""
     pair = box(-drawing.DRAIN_REACH, -drawing.RING_INNER, drawing.DRAIN_REACH, drawing.RING_INNER)
     cores = [box(x - 1.0, -0.75, x + 1.0, 0.75) for x in (drawing.NPAIR_X, drawing.PPAIR_X)]
-    joins = box(drawing.INN_JOIN_X - 0.3, -drawing.FAR_LINE - 0.3, drawing.INP_JOIN_X + 0.3,
-                drawing.FAR_LINE + 0.3)
-    allowed = pair + joins
+    left, right = drawing.INN_JOIN_X - 0.45, drawing.INP_JOIN_X + 0.45
+    low, high = drawing.NEAR_LINE - 0.45, drawing.FAR_LINE + drawing.PAD_LINE
+    allowed = pair + box(left, low, right, high) + box(left, -high, right, -low)
     for core in cores:
         allowed += core
     return allowed.merged()
