@@ -58,15 +58,19 @@ PAIR_LENGTH  = 0.3
 PAIR_FINGERS = 6          # dummy, ABBA, dummy in each row
 ROW_GAP      = 0.7        # axis to the edge of each row
 DRAIN_LINE   = 0.41       # DP and DN lines between the rows
-NEAR_LINE    = 2.10       # inner gates, Metal4
+NEAR_LINE    = 2.01       # inner gates, Metal4
+DUMMY_LINE   = 2.10       # dummy gates to the ring
+STRAP_END    = 0.80       # dummy straps, over the outer gates
 FAR_LINE     = 3.03       # outer gates, Metal2
 SHIELD_LINE  = 2.61       # VSS on Metal2 between them
 CROSS_X      = 0.68       # Metal3 crossings of DP and DN
 DRAIN_REACH  = 2.20       # half length of the DP and DN lines
 GATE_REACH   = 2.60       # INP and INN lines
-INP_JOIN_X   = -3.8
-SHIELD_X     = -4.35      # VSS between the two joins
-INN_JOIN_X   = -4.9
+RISER_X      = -3.25      # Metal2 risers out from the ring: VSS INP VSS INN VSS
+RISER_PITCH  = 0.51
+INP_JOIN_X   = RISER_X - RISER_PITCH
+SHIELD_X     = RISER_X - 2 * RISER_PITCH
+INN_JOIN_X   = RISER_X - 3 * RISER_PITCH
 RING_INNER   = 2.95       # sides
 RING_TOP     = 3.40       # top and bottom, clear of the far lines
 RING_WIDTH   = 0.36
@@ -239,7 +243,7 @@ class Placed:
 # ------------------------------------------------------------------------------
 # floorplan (um): the axis is y = 0 with the P side above it
 # ------------------------------------------------------------------------------
-LEFT_EDGE    = -5.3
+LEFT_EDGE    = -5.5
 RIGHT_EDGE   = 15.5
 TOP_EDGE     = 5.0
 
@@ -373,12 +377,15 @@ def draw_pair(kit, half, whole, side):
     fingers = [(role, x, row_y) for role, x in zip(roles, gates)]
     fingers += [(partner[role], -x, -y) for role, x, y in fingers]
 
-    # The inner gates join on Metal1 and rise to Metal4, and the outer gates
-    # take Metal2 beyond them, so that no gate of one input runs under a line
-    # of the other. A VSS plane on Metal3 lies between the two lines.
-    for index in (2, 3):
-        half.gate_contact(gates[index], NEAR_LINE, poly_top)
-    half.box(METAL1, gates[2], NEAR_LINE - PAD_SHORT / 2, gates[3], NEAR_LINE + PAD_SHORT / 2)
+    # The inner gates rise to Metal4 and the outer gates take Metal2 beyond
+    # them, so that no gate of one input runs under a line of the other, with
+    # a VSS line on Metal2 and a VSS plane on Metal3 between the two lines.
+    # The inner gates meet on a poly bridge just past the diffusion and rise
+    # from one contact between them, because poly of one input beside the
+    # gates of the other is what couples the inputs most.
+    bridge = top + 0.07
+    half.box(GATPOLY, gates[2] - PAIR_LENGTH / 2, bridge, gates[3] + PAIR_LENGTH / 2, poly_top + 0.04)
+    half.gate_contact(0.0, NEAR_LINE, bridge, pad="across")
     stack(half, 0.0, NEAR_LINE, 1, 4, along="x")
     half.box(METAL4, -GATE_REACH, NEAR_LINE - LINE / 2, GATE_REACH, NEAR_LINE + LINE / 2)
     for index in (1, 4):
@@ -394,18 +401,30 @@ def draw_pair(kit, half, whole, side):
     # Dummies with gate and outer strip on the ring. A dummy with all three
     # ends on DP would be left out of LVS, but Magic gives one of its ends no
     # diffusion area and the kit's model wrapper then computes all four
-    # junction values afresh, a different amount on DP and on DN.
+    # junction values afresh, a different amount on DP and on DN. The straps
+    # run in over the outer gates, which screens the far gate pads of the two
+    # rows from each other.
     for index, outer, sign in ((0, 0, -1), (5, 6, 1)):
         x, xs = gates[index], strips[outer]
-        half.gate_contact(x, NEAR_LINE, poly_top)
-        half.box(METAL1, xs - strip / 2, top - 0.01, xs + strip / 2, NEAR_LINE + PAD_LONG / 2)
-        half.box(METAL1, min(sign * (RING_INNER + 0.06), x - PAD_SHORT / 2), NEAR_LINE - PAD_LONG / 2,
-                 max(sign * (RING_INNER + 0.06), x + PAD_SHORT / 2), NEAR_LINE + PAD_LONG / 2)
+        half.gate_contact(x, DUMMY_LINE, poly_top)
+        half.box(METAL1, xs - strip / 2, top - 0.01, xs + strip / 2, DUMMY_LINE + PAD_LONG / 2)
+        half.box(METAL1, sign * (RING_INNER + 0.06), DUMMY_LINE - PAD_LONG / 2, sign * STRAP_END, DUMMY_LINE + PAD_LONG / 2)
 
     # TAIL on the axis, out to XMT
     for index in (2, 4):
         whole.square(VIA1, strips[index], 0.0, VIA_SIZE)
         whole.rect(METAL1, strips[index], 0.0, PAD_SHORT, PAD_LONG)
+
+    # VSS between the rows on poly, Metal1 and Metal3, so that the gates and
+    # pads of one row do not face those of the other across the axis
+    whole.box(GATPOLY, -GATE_REACH - 0.15, -0.15, GATE_REACH + 0.15, 0.15)
+    for x in (-GATE_REACH, 0.0, GATE_REACH):
+        whole.square(CONT, x, 0.0, CONT_SIZE)
+    whole.rect(METAL1, 0.0, 0.0, 0.72, PAD_SHORT)
+    for sign in (1, -1):
+        whole.box(METAL1, sign * (GATE_REACH - PAD_SHORT / 2), -PAD_SHORT / 2, sign * (RING_INNER + 0.06), PAD_SHORT / 2)
+    whole.rect(METAL3, 0.0, 0.0, 0.72, STACK_PAD)
+    whole.square(VIA3, 0.0, 0.0, VIA_SIZE)
 
     # guard ring, p+ tied to VSS
     for layer, grow in ((ACTIV, 0.0), (METAL1, -0.05), (PSD, 0.03)):
@@ -440,18 +459,21 @@ def draw_pair(kit, half, whole, side):
         stack(whole, join, near, 2, 4)
         line(whole, METAL2, join, near, join, port)
 
-    # VSS riser between the joins, with arms between each stack and the port line above or below it
-    whole.box(METAL2, SHIELD_X - LINE / 2, -SHIELD_LINE - LINE / 2, SHIELD_X + LINE / 2, SHIELD_LINE + LINE / 2)
-    for sign, join in ((1, INN_JOIN_X), (-1, INP_JOIN_X)):
+    # VSS risers on both sides of each join, so that the two joins see the
+    # same shield, and arms between each stack and the port line beyond it
+    shields = [RISER_X, SHIELD_X, INN_JOIN_X - RISER_PITCH]
+    for x in shields:
+        whole.box(METAL2, x - LINE / 2, -SHIELD_LINE - LINE / 2, x + LINE / 2, SHIELD_LINE + LINE / 2)
+        for y in (-1.0, 1.0):
+            whole.square(VIA2, x, y, VIA_SIZE)
+    for sign, end in ((1, shields[2]), (-1, shields[0])):
         y = sign * SHIELD_LINE
-        whole.box(METAL2, SHIELD_X, y - LINE / 2, join - sign * 0.3, y + LINE / 2)
-    for y in (-1.5, 0.0, 1.5):
-        whole.square(VIA2, SHIELD_X, y, VIA_SIZE)
+        whole.box(METAL2, SHIELD_X, y - LINE / 2, end, y + LINE / 2)
 
     # Metal3 plane over the joins, tied to the ring
     holes = [(INP_JOIN_X, -NEAR_LINE), (INN_JOIN_X, NEAR_LINE)]
-    plane(whole, METAL3, INN_JOIN_X - 0.35, -top_plane, -PLANE_SIDE, top_plane, holes)
-    for y in (-1.2, 0.0, 1.2):
+    plane(whole, METAL3, shields[2] - 0.15, -top_plane, -PLANE_SIDE, top_plane, holes)
+    for y in (-NEAR_LINE, 0.0, NEAR_LINE):
         stack(whole, -middle_x, y, 1, 3)
     for x in (-2.0, 0.0, 2.0):
         for sign in (1, -1):

@@ -99,7 +99,7 @@ def allowed_asymmetry():
     """The turned cores and the ends of the input joins, the only places off the mirror."""
     pair = box(-drawing.DRAIN_REACH, -drawing.RING_INNER, drawing.DRAIN_REACH, drawing.RING_INNER)
     cores = [box(x - 1.0, -0.75, x + 1.0, 0.75) for x in (drawing.NPAIR_X, drawing.PPAIR_X)]
-    left, right = drawing.INN_JOIN_X - 0.45, drawing.INP_JOIN_X + 0.45
+    left, right = drawing.INN_JOIN_X - drawing.RISER_PITCH, drawing.INP_JOIN_X + drawing.RISER_PITCH
     low, high = drawing.NEAR_LINE - 0.45, drawing.FAR_LINE + drawing.PAD_LINE
     allowed = pair + box(left, low, right, high) + box(left, -high, right, -low)
     for core in cores:
