@@ -886,3 +886,82 @@ Fix
    The script places the axis devices and every column that meets them
    from the gate of XMGN, so a change in the row moves them together.
    DRC, LVS and the extraction then ran in seconds.
+
+46. Comparator inputs coupled by 3.3 fF of wiring
+=================================================
+
+Seen
+   The topplate_coupling row of ``signoff/cdac.toml`` read 4.37 fF at tt
+   against at most 1 fF (``signoff sim signoff/cdac.toml cdac --corner tt``
+   on the drawing of commit 300866a). The comparator's extraction held
+   3.31 fF of wiring from INP to INN.
+
+Cause
+   In the gate region of each row the INP and INN lines ran side by side on
+   Metal2 0.25 um apart for about 5 um, and the inner gates ran under the
+   line of the outer ones. Outside the ring the two joins ran parallel on
+   Metal3 0.6 um apart, and each crossed the port line of the other input.
+   Once those were apart, Magic still found 0.10 fF between the near lines
+   of the two rows, which faced each other on Metal4 across the axis 4 um
+   apart, because its sidewall terms reach 8 um and are screened only by
+   shapes on the same layer. The gates and pads of one row facing those of
+   the other across the axis added 0.03 fF, and the poly of the inner gates
+   up to their contacts, beside the outer gates, another 0.03 fF.
+
+Fix
+   The inner gates of each row meet on a poly bridge just past the
+   diffusion and rise from one contact to a Metal4 line. The outer gates
+   take a Metal2 line 1 um further out, with a VSS line on Metal2 and a VSS
+   plane on Metal3 between the two. The top and bottom of the guard ring
+   moved out by 0.45 um to make room, and its sides stayed where they were.
+   Outside the ring each near line runs on Metal4 to a Metal2 riser that
+   climbs to the far line of the other row. Five risers (VSS, INP, VSS,
+   INN, VSS) under the Metal3 plane keep the joins apart, so that each join
+   has the same shield. VSS on poly, Metal1, Metal3 and Metal4 runs along
+   the axis between the rows, and the dummy straps run in over the outer
+   gates. The cell grew from 201 to 210 um² (0.9 um wider).
+
+   The table gives the figures before (commit 300866a) and after (commit
+   076bc0e). The comparator rows come from ``signoff run -j 2
+   signoff/comparator.toml`` (with ``--only spec`` on 300866a), which ended
+   SIGNOFF PASS at 076bc0e, and the noise from ``signoff sim signoff/varsar10.toml comparator_noise --corner
+   ff_hot``. The DAC bench was run at tt only.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15 10
+
+      * - Figure
+        - 300866a
+        - 076bc0e
+        - Unit
+      * - INP to INN wiring in the extraction
+        - 3.31
+        - 0.082
+        - fF
+      * - INP and INN wiring to VSS
+        - 1.44, 1.52
+        - 6.87, 6.86
+        - fF
+      * - topplate_coupling at tt
+        - 4.37
+        - 1.13
+        - fF
+      * - comparator_delay at ss_cold
+        - 4.30
+        - 4.35
+        - ns
+      * - comparator_offset at tt, ss_cold, ff_hot
+        - -0.030, -0.018, -0.034
+        - -0.038, -0.026, -0.044
+        - mV
+      * - comparator_noise at ff_hot
+        - 265.2
+        - 265.3
+        - uV rms
+
+   The remaining 0.082 fF is the sidewall term between the kit cell's poly
+   fingers where an INP finger stands next to an INN finger, 39 aF in each
+   row. The ABBA order sets it, and no shield fits in the 0.38 um between
+   the fingers. The 1.13 fF of the DAC bench also holds the coupling of the
+   sampler and of the devices, which this change leaves as it was.
