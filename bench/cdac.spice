@@ -46,7 +46,7 @@ XCOMP tp tn cclk outp outn vdda 0 sar_comparator
 set num_threads=1
 
 * units of each group, gain units as in scripts/gen_cdac.py
-let gain = 6
+let gain = 7
 let n9 = 128
 let n8 = 128 - gain
 let ng = gain

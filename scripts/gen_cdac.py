@@ -32,7 +32,7 @@ GROUPS = [
 # Units of MB whose bottom plates follow their own input while tracking. They
 # must match the top-plate load outside the units, so that input and DAC steps
 # share one gain. The cdac bench prints that load for the drawn array.
-GAIN_UNITS = 6
+GAIN_UNITS = 7
 
 
 def group_table(gain_units=GAIN_UNITS):

@@ -22,9 +22,9 @@ XP OUT IN VREF VREF sg13_lv_pmos w={wp} l=0.13u ng={ng}
 .subckt sar_gain_driver IN VIN SMPD OUT VREF VDDA VSS
 XINV SMPDB SMPD VDDA VSS sar_enable_inv
 XTN  OUT SMPD  VIN VSS  sg13_lv_nmos w=0.5u l=1u    $ long L: lower Vt at mid-rail, ss_cold
-XTP  OUT SMPDB VIN VDDA sg13_lv_pmos w=1u   l=1u    $ tracks 39 fF of units and 78 fF of wiring
+XTP  OUT SMPDB VIN VDDA sg13_lv_pmos w=1u   l=1u    $ tracks 45 fF of units and their wiring
 XPE  PMID SMPD VREF VREF sg13_lv_pmos w=1u  l=0.13u $ tristate enable, off while tracking
-XPI  OUT  IN   PMID VREF sg13_lv_pmos w=1u  l=0.13u $ 6 units, stacked pair still near 1 ns
+XPI  OUT  IN   PMID VREF sg13_lv_pmos w=1u  l=0.13u $ 7 units, stacked pair still near 1 ns
 XNI  OUT  IN   NMID VSS sg13_lv_nmos w=0.5u l=0.13u
 XNE  NMID SMPDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ enables only, minimum drive
 

@@ -29,8 +29,9 @@ def build(path, monkeypatch=None, swap=None):
 
 def test_drawn_array_is_centred(tmp_path):
     offsets = trace_cdac.centroid_offsets(trace_cdac.unit_nets(build(tmp_path / "a.gds")))
+    # MB (121 units), MG (7) and C1 (1) are odd and left out
     assert set(offsets) == {f"B{side}{group}" for side in "PN"
-                            for group in ("9", "8", "G", "7", "6", "5", "4", "3", "2", "1")}
+                            for group in ("9", "7", "6", "5", "4", "3", "2", "1")}
     assert max(offsets.values()) < 1e-6
 
 
@@ -40,7 +41,7 @@ def test_swapped_stacks_move_both_groups(tmp_path, monkeypatch):
     path = build(tmp_path / "b.gds", monkeypatch, SWAPPED)
     offsets = trace_cdac.centroid_offsets(trace_cdac.unit_nets(path))
     for side in "PN":
-        assert offsets[f"B{side}8"] == pytest.approx(draw_cdac.PITCH_X / 122, abs=1e-6)
+        assert f"B{side}8" not in offsets
         assert offsets[f"B{side}9"] == pytest.approx(draw_cdac.PITCH_X / 128, abs=1e-6)
         assert offsets[f"B{side}7"] < 1e-6
     assert trace_cdac.main([str(path), "--netlist", str(SCHEMATIC)]) == 0
@@ -50,7 +51,7 @@ def test_printed_figure_is_the_worst_group(tmp_path, monkeypatch, capsys):
     path = build(tmp_path / "c.gds", monkeypatch, SWAPPED)
     assert trace_cdac.main([str(path), "--netlist", str(SCHEMATIC)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-1] == f"centroid_nm = {draw_cdac.PITCH_X / 122 * 1e3:.4f}"
+    assert lines[-1] == f"centroid_nm = {draw_cdac.PITCH_X / 128 * 1e3:.4f}"
 
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
@@ -72,7 +73,7 @@ def test_odd_groups_and_dummies_are_left_out():
 def test_schematic_counts_match_the_drawing(tmp_path):
     units = trace_cdac.unit_nets(build(tmp_path / "d.gds"))
     netlist = trace_cdac.netlist_units(SCHEMATIC)
-    assert netlist["BP9"] == 128 and netlist["BNG"] == 6 and netlist["BP0"] == 1
+    assert netlist["BP9"] == 128 and netlist["BNG"] == 7 and netlist["BP0"] == 1
     trace_cdac.check_against_netlist(units, netlist)
 
 
