@@ -1008,3 +1008,23 @@ Fix
    row. The ABBA order sets it, and no shield fits in the 0.38 um between
    the fingers. The 1.13 fF of the DAC bench also holds the coupling of the
    sampler and of the devices, which this change leaves as it was.
+
+47. Full scale low with the drawn sampler and comparator
+========================================================
+
+Seen
+   With the sampler and the comparator extracted, the settling bench gave
+   a loaded full scale of 0.9954 to 0.9981 V over the corners at -40 C
+   and 85 C (``signoff run signoff/varsar10.toml`` by hand at commit
+   300866a), against 0.9989 to 1.0011 V on their schematics.
+
+Cause
+   The drawings put more on each top plate than the estimated wire loads
+   did. The load outside the units rose from 37.4 fF to 47.5 fF a side at
+   tt (cdac bench, commit 79405dc), of which about 12 fF is the VSS
+   shields between the two inputs of the sampler and of the comparator
+   (sections 45 and 46). The six gain units carry 38.5 fF.
+
+Fix
+   Seven gain units (44.9 fF at tt), with MB at 121. The settling bench
+   then gave 0.9975 to 1.0002 V (by hand at commit 21314c9).
