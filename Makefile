@@ -86,12 +86,15 @@ timing-plot: all
 
 # ---- datasheet tables from a finished run --------------------------------
 # RUN names the run in the tables, for example RUN="bash .ci/run at commit 87b3730".
-RUN_FOLDER      ?= build/signoff/varsar10
-CDAC_RUN_FOLDER ?= build/signoff/cdac
+RUN_FOLDER            ?= build/signoff/varsar10
+CDAC_RUN_FOLDER       ?= build/signoff/cdac
+COMPARATOR_RUN_FOLDER ?= build/signoff/comparator
+SAMPLER_RUN_FOLDER    ?= build/signoff/sampler
 
 datasheet: venv
 	@test -n "$(RUN)" || { echo 'datasheet: give the run, as in RUN="bash .ci/run at commit 87b3730"'; false; }
-	$(PYTHON) scripts/datasheet.py --run "$(RUN)" --folder $(RUN_FOLDER) --cdac-folder $(CDAC_RUN_FOLDER)
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)" --folder $(RUN_FOLDER) --cdac-folder $(CDAC_RUN_FOLDER) \
+	  --comparator-folder $(COMPARATOR_RUN_FOLDER) --sampler-folder $(SAMPLER_RUN_FOLDER)
 
 # ---- tests and sign-off --------------------------------------------------
 pytest: all

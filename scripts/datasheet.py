@@ -76,6 +76,35 @@ ARRAY = [
     Line("Largest group weight error", "no mismatch", ("weight_error",)),
 ]
 
+COMPARATOR = [
+    Line("Decision time", "1 mV overdrive", ("comparator_delay",)),
+    Line("Systematic offset", "no mismatch", ("comparator_offset",)),
+]
+
+SAMPLER = [
+    Line("Held-sample SFDR", "-0.5 dBFS near Nyquist, into the DAC", ("sampler_sfdr",)),
+    Line("Tracking VGS of the main switch", "share of VDDA", ("sampler_boost",)),
+    Line("Droop", "ten bit cycles", ("sampler_droop",)),
+    Line("Stress margin", "least margin of VGS, VGD, VDS", ("sampler_stress",)),
+]
+
+
+@dataclasses.dataclass(frozen=True)
+class Block:
+    """A drawn block with its own configuration and generated table."""
+    table: str
+    name: str
+    cell: str
+    noun: str
+    lines: tuple
+
+
+BLOCKS = [
+    Block("array", "cdac", "sar_cdac", "drawn array", tuple(ARRAY)),
+    Block("comparator", "comparator", "sar_comparator", "drawn comparator", tuple(COMPARATOR)),
+    Block("sampler", "sampler", "sar_sampler", "drawn sampler", tuple(SAMPLER)),
+]
+
 # The logic rows run once, and the flow times its own Liberty corners, so
 # their Corners cell names those and not the corner that signoff files them at.
 LOGIC = [
@@ -321,21 +350,21 @@ def power_table(values, specs, folder):
     return simple_table(header, body)
 
 
-def area_table(cdac_folder, values, specs):
-    """Outline of the drawn array from the run's own GDS, then its rows."""
-    gds = pathlib.Path(cdac_folder) / "cells" / "sar_cdac" / "flat.gds"
+def area_table(block, folder, values, specs):
+    """Outline of a drawn block from the run's own GDS, then its rows."""
+    gds = pathlib.Path(folder) / "cells" / block.cell / "flat.gds"
     header = ["Parameter", "Conditions", "Corners", "Min", "Typ", "Max", "Unit", "Limit", "Source"]
     if gds.is_file():
         (left, bottom), (right, top) = gdstk.read_gds(str(gds)).top_level()[0].bounding_box()
         width, height = right - left, top - bottom
-        outline = [["Outline", "drawn array", "", "", f"{width:.1f} x {height:.1f}", "", "um",
+        outline = [["Outline", block.noun, "", "", f"{width:.1f} x {height:.1f}", "", "um",
                     "", "drawn layout"],
-                   ["Area", "drawn array", "", "", f"{width * height / 1e6:.4g}", "", "mm²",
+                   ["Area", block.noun, "", "", f"{width * height:.0f}", "", "um²",
                     "", "drawn layout"]]
     else:
-        outline = [["Outline", "drawn array", "", "", "", "", "um", "", NOT_MEASURED]]
-    body = outline + [[line.label, line.conditions] + figures(line, values, specs, cdac_folder)
-                      for line in ARRAY]
+        outline = [["Outline", block.noun, "", "", "", "", "um", "", NOT_MEASURED]]
+    body = outline + [[line.label, line.conditions] + figures(line, values, specs, folder)
+                      for line in block.lines]
     return simple_table(header, body)
 
 
@@ -379,22 +408,26 @@ def note(run, report, extra=""):
     return textwrap.fill(text, 78).replace("\0", " ")
 
 
-def blocks(run, folder, cdac_folder, config, cdac_config):
+def blocks(run, folder, config, drawn):
+    """Every generated table; drawn maps a block's name to (run folder, configuration)."""
     values = read_values(pathlib.Path(folder) / "spec" / "values.csv")
-    cdac_values = read_values(pathlib.Path(cdac_folder) / "spec" / "values.csv")
     report = read_report(folder)
-    cdac_report = read_report(cdac_folder)
     specs = read_config(config)
-    cdac_specs = read_config(cdac_config)
     main_note = note(run, report)
-    cdac_note = note(run, cdac_report, layout_checks(cdac_report[2]) + " ")
-    return {
+    tables = {
         "electrical": f"{main_note}\n\n{figure_table(ELECTRICAL, values, specs, folder)}",
         "transfer": f"{main_note}\n\n{figure_table(TRANSFER, values, specs, folder)}",
         "power": f"{main_note}\n\n{power_table(values, specs, folder)}",
-        "array": f"{cdac_note}\n\n{area_table(cdac_folder, cdac_values, cdac_specs)}",
         "logic": f"{main_note}\n\n{figure_table(LOGIC, values, specs, folder)}",
     }
+    for block in BLOCKS:
+        block_folder, block_config = drawn[block.name]
+        block_values = read_values(pathlib.Path(block_folder) / "spec" / "values.csv")
+        block_report = read_report(block_folder)
+        block_note = note(run, block_report, layout_checks(block_report[2]) + " ")
+        table = area_table(block, block_folder, block_values, read_config(block_config))
+        tables[block.table] = f"{block_note}\n\n{table}"
+    return tables
 
 
 def fill(text, generated):
@@ -413,9 +446,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="command and commit of the run")
     parser.add_argument("--folder", default="build/signoff/varsar10")
-    parser.add_argument("--cdac-folder", default="build/signoff/cdac")
     parser.add_argument("--config", default="signoff/varsar10.toml")
-    parser.add_argument("--cdac-config", default="signoff/cdac.toml")
+    for block in BLOCKS:
+        parser.add_argument(f"--{block.name}-folder", default=f"build/signoff/{block.name}")
+        parser.add_argument(f"--{block.name}-config", default=f"signoff/{block.name}.toml")
     parser.add_argument("--sheet", default="doc/datasheet.rst")
     args = parser.parse_args(argv)
 
@@ -423,7 +457,9 @@ def main(argv=None):
     try:
         if not sheet.is_file():
             raise SheetError(f"{sheet}: no such file")
-        generated = blocks(args.run, args.folder, args.cdac_folder, args.config, args.cdac_config)
+        drawn = {block.name: (getattr(args, f"{block.name}_folder"),
+                              getattr(args, f"{block.name}_config")) for block in BLOCKS}
+        generated = blocks(args.run, args.folder, args.config, drawn)
         text = fill(sheet.read_text(), generated)
     except SheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
