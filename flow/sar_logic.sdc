@@ -43,15 +43,15 @@ set_load 0.010 [get_ports {DOUT[*] DVALID}]
 
 # ---- decision inputs ---------------------------------------------------------
 # OUTP and OUTN settle after CCLK rises and hold until the next evaluation.
-# The bounds are path_ns at ss_cold (4.33 ns) and path_fastest_ns at ff_hot
-# (1.98 ns) of the comparator bench in make signoff at commit 45020b8, on the
-# schematic. The bench times them from the CCLK pin of sar_core through its
+# The bounds are path_ns at ss_cold (4.61 ns) and path_fastest_ns at ff_hot
+# (2.11 ns) of the comparator bench in make signoff at commit 790049e, on the
+# extracted comparator. The bench times them from the CCLK pin of sar_core through its
 # clock buffer, the comparator and the SR latch, at 1 mV overdrive. A larger
 # overdrive decides sooner, so the minimum is not a bound for the first
 # decisions, whose hold slack is near 18 ns.
-set_input_delay -clock CCLK -reference_pin [get_ports CCLK] -max 4.33 \
+set_input_delay -clock CCLK -reference_pin [get_ports CCLK] -max 4.61 \
   [get_ports {OUTP OUTN}]
-set_input_delay -clock CCLK -reference_pin [get_ports CCLK] -min 1.98 \
+set_input_delay -clock CCLK -reference_pin [get_ports CCLK] -min 2.11 \
   [get_ports {OUTP OUTN}]
 
 # ---- other inputs and outputs ------------------------------------------------
