@@ -225,7 +225,10 @@ The table lists every finding with its severity, the fix and its cover.
        before the CCLK rise, to 0.008 mV, and take the delay from the CCLK
        rise to the latch output nearest the offset. The droop is read after
        the first move and modelled on the held difference. The cause of
-       the tt difference is recorded (design failures, section 35).
+       the tt difference is recorded (design failures, section 35). With
+       the comparator drawn the difference came back at 1 LSB, from a
+       code-dependent kickback of the CCLK edge through the bottom
+       plates, recorded with its figures (section 40).
      - model_agreement row at every corner; ``tests/test_blockruns.py``
        (bisection, delay and droop readings)
    * - R22

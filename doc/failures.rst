@@ -636,9 +636,7 @@ Fix
    takes 0.05 uV from a top plate over the hold, far under an LSB.
 
 35. Model and transistors one code apart at tt
-================================
-
-
+==============================================
 
 Seen
    The levels bench at tt gave the model 208 and 343 against the
@@ -782,26 +780,53 @@ Seen
    274 at -0.462 V and 748 against 749 at +0.462 V at tt, 140 against 139
    and 883 against 884 at -0.726 V and +0.726 V at ss_cold, and 477
    against 478 and 545 against 546 at -0.066 V and +0.066 V at ff_hot,
-   the transistors' code first each time.
+   the transistors' code first each time. With seven gain units
+   (``make signoff`` at commit 790049e) the tt levels differ at +0.726 V
+   alone, 884 against the model's 883.
 
 Cause
-   Not isolated. A copy of the tt levels deck that wrote the top plates
-   put the transistors' top-plate difference just before each CCLK rise
-   within 0.016 mV of the model's at every evaluation, and every
-   differing code comes from the last decision, where the model's input
-   lay 0.011 to 0.13 mV from its threshold. The transistors' threshold in
-   those decisions lies above the model's at one level of a pair and below
-   it at the other, so it follows the switching path, not the common mode,
-   which mirrored levels share. A search by hand of the threshold after a
-   high and after a low decision, while tracking at tt, gave thresholds
-   1 uV apart, so the held decision leaves no memory of that size. The
-   comparator's kickback on the floating plates, shared between the
-   plates through bottom plates whose drivers do not hold them within the
-   kick, may depend on which groups sit on VREF, but no run has shown it.
+   At each CCLK rise the comparator's tail pulls the floating top plates
+   down in common mode, by 1.7 mV within 3 ns at tt. The bottom plates do
+   not hold still under that kick: in the first 0.2 ns BP9, on VSS, dipped
+   0.63 mV and BN9, on VREF, 0.87 mV, since a unit on VREF is held through
+   a PMOS driver and the VREF source and a unit on VSS through an NMOS
+   driver. The common-mode kick therefore turns into a differential one
+   that follows how each side's units are split between VREF and VSS, that
+   is the code, with opposite signs at mirrored codes. The model holds the
+   plates still through the evaluation, so its threshold misses that
+   code-dependent shift.
+
+   The figures come from a copy of the tt levels deck of commit 790049e,
+   run by hand with each level held for two frames and the top plates,
+   DP, DN and the bottom plates written. At +0.726 V the plate difference
+   before the eighth decision was -0.105 mV against the model's
+   -0.116 mV, with the comparator threshold of the block runs at
+   -0.020 mV. In the 0.2 ns after the rise the difference jumped by
+   +0.215 mV, and from 0.6 ns until the latch resolved it stayed 0.065 mV
+   above its value before the rise. The transistors decided high and the
+   model low, which gives 884 against 883. At -0.726 V the same decision
+   saw +0.102 mV (model +0.115 mV), a jump of -0.213 mV and a settled
+   shift of -0.065 mV, and both decided high. Those two decisions put the
+   code-dependent threshold shift at that state between 0.085 and
+   0.121 mV. At the last decision of the -0.462 V level, with +0.58 mV and
+   -0.58 mV on the plates, the plates moved by -46.6 and +47.1 uV in the
+   first 0.5 ns: the input's own kickback, with a code term under 0.1 uV.
+   From the fourth decision to the eighth the transistors' plate
+   difference stayed within 14 uV of the model's at both levels.
+
+   The same copy showed that the levels bench moves its input to the next
+   level between the third and fourth decisions of each conversion. A
+   1.45 V differential step there moved the held difference by 99 uV
+   through the open sampler, so the bench's 0.132 V steps add about 9 uV,
+   which the model does not see either.
 
 Fix
-   None. The model_agreement row is met at 1 LSB at every corner, and the
-   model's parameters are those of the block runs.
+   None in the circuit yet. The threshold shift is 0.05 LSB, and it moves
+   a code only where the model's input lies within 0.12 mV of its
+   threshold. The model_agreement row is met at 1 LSB at every corner.
+   Stiffer bottom plates during the evaluation (drivers whose VREF and VSS
+   sides hold alike) or a clock edge that kicks less would remove it; the
+   drivers are drawn next, and their sizing is the place for that change.
 
 41. Sampler pin shorted to VSS in the first drawing
 ===================================================
