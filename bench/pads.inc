@@ -4,6 +4,11 @@
 * ---- supplies -------------------------------------------------------------------
 VDDA  vdda_src 0 {vdd}
 RDDA  vdda_src vdda 1
+* The pin's own capacitance, 10 ps with RDDA, far under any edge of the core.
+* Without it vdda held only the cells' capacitance behind 1 ohm, and a slow
+* decision of the block runs at ff_hot stopped on it with "timestep too small"
+* (varsar10 design failures, section 48).
+CDDA  vdda     0 10p
 VDDD  vddd 0 {vdd}
 VREF  vref_src 0 {vref}
 RREF  vref_src vref 10

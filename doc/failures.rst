@@ -1053,3 +1053,32 @@ Cause
 Fix
    Seven gain units (44.9 fF at tt), with MB at 121. The settling bench
    then gave 0.9975 to 1.0002 V (by hand at commit 21314c9).
+
+48. Block runs stopped at ff_hot on the planted C6 and C5 swap
+==============================================================
+
+Seen
+   ``make signoff`` at commit 790049e ended SIGNOFF FAIL on
+   ``signoff/varsar10.toml``: every row was met, but the planted fault
+   ``core_c6_c5_swapped`` was not caught, because the model bench at
+   ff_hot gave no value. Its block runs had stopped with "timestep too
+   small ... trouble with node vdda" at 292.46 ns, 2.4 ns after the eighth
+   CCLK rise of the comparator search, while the comparator resolved
+   -0.125 mV against an offset near -0.09 mV. The same deck run by hand
+   stopped at the same time.
+
+Cause
+   The benches fed VDDA from an ideal source through 1 ohm and nothing
+   else, so vdda carried only the capacitance of the cells on it, and the
+   solver cut its step to 3e-22 s on that node while the decision
+   resolved. Which decision stops moves with any change of the netlist,
+   here the swapped plates of the fault (section 25 saw the same class of
+   stop). The unpatched netlist ran through at every corner in the same
+   run.
+
+Fix
+   ``bench/pads.inc``, which every converter deck and the block runs
+   include, puts 10 pF on vdda, the capacitance of the pin, 10 ps with
+   the 1 ohm. The copy of the stopped block runs then ran to the end with
+   10 pF and with 100 pF, while 400 Newton iterations a time point in
+   place of 200 (``itl4``) stopped it at the same time.
