@@ -26,30 +26,32 @@ held decisions that the logic may read late.
                                                    └──► SMP, CCLK, DOUT<9:0>, DVALID
 ```
 
-Six units of the MB group on each side (MG) follow their own input on the bottom plate while
+Seven units of the MB group on each side (MG) follow their own input on the bottom plate while
 tracking and return to VSS once the sampler has opened. The sampled input then sees the same
 attenuation by the top-plate load as every DAC step, so full scale stays at ±1.0 V instead of
-Vref Cd/(Cd + Cp). Six units (39 fF at tt) match the 38 fF that the drawn array, the sampler and
-the comparator put on each top plate outside the units (topplate_load of `signoff/cdac.toml` in the
-sign-off run of section 5, extracted). MG leaves its input when SMPD falls, which
-SMP reaches through two sg13g2_dlygate4sd3_1 cells, so that the sampler gates are off first.
+Vref Cd/(Cd + Cp). Seven units (44.9 fF at tt) stand against the 47.5 fF that the drawn array, the
+drawn sampler and the drawn comparator put on each top plate outside the units (topplate_load of
+`signoff/cdac.toml`, section 4). MG leaves its input when SMPD falls, which SMP reaches through two
+sg13g2_dlygate4sd3_1 cells, so that the sampler gates are off first.
 
-The DAC unit is a cap_cmim of 1.95 um a side (6.4 fF on the drawn array at tt, section 4), sized so that the
-kit's mismatch model gives 0.51% on one unit against the 0.6% matching of the specification. The
-array is drawn by a gdstk script (section 4), and every bench simulates its extraction.
+The DAC unit is a cap_cmim of 1.95 um a side (6.4 fF on the drawn array at tt, section 4), sized so
+that the kit's mismatch model gives 0.51% on one unit against the 0.6% matching of the
+specification. The DAC array, the sampler and the comparator are each drawn by one script
+(section 4), and every converter bench simulates their three extractions at every corner. The
+drivers and sar_core, which joins the blocks, are still schematics with estimated wire loads.
 
 The blocks are hand-written SPICE subcircuits. Each device carries the reason for its size, taken
 from the gm/ID and delay tables in `tables/`, which `scripts/sizing_tables.py` generates from ngspice
 sweeps of the PDK devices.
 
-| Block          | File                       | Contents                                            |
-|----------------|----------------------------|-----------------------------------------------------|
-| sar_sampler    | spice/sar_sampler.spice    | bootstrapped switch per side, cross dummies         |
-| sar_cdac       | spice/sar_cdac.spice       | 2 x 512 cap_cmim units of 1.95 um, generated, drawn |
-| sar_drivers    | spice/sar_drivers.spice    | 20 inverters on VREF, 2 tristate gain-unit drivers  |
-| sar_comparator | spice/sar_comparator.spice | double tail, NMOS inputs at L = 0.3 um              |
-| sar_core       | spice/sar_core.spice       | the four blocks, SR latch and clock buffers on VDDA |
-| sar_logic      | rtl/sar_logic.sv           | frame timing and switching sequence                 |
+| Block          | File                       | Contents                                            | Layout                     |
+|----------------|----------------------------|-----------------------------------------------------|----------------------------|
+| sar_sampler    | spice/sar_sampler.spice    | bootstrapped switch per side, cross dummies         | scripts/draw_sampler.py    |
+| sar_cdac       | spice/sar_cdac.spice       | 2 x 512 cap_cmim units of 1.95 um, generated        | scripts/draw_cdac.py       |
+| sar_drivers    | spice/sar_drivers.spice    | 20 inverters on VREF, 2 tristate gain-unit drivers  | not drawn                  |
+| sar_comparator | spice/sar_comparator.spice | double tail, NMOS inputs at L = 0.3 um              | scripts/draw_comparator.py |
+| sar_core       | spice/sar_core.spice       | the four blocks, SR latch and clock buffers on VDDA | not drawn                  |
+| sar_logic      | rtl/sar_logic.sv           | frame timing and switching sequence                 | OpenROAD flow (section 7)  |
 
 ## 2. Pins
 
@@ -88,7 +90,28 @@ extracted DAC). LP passes two flip-flops and changes the frame length only at a 
 the drivers hold their tracking state. After release SMP rises at the third rising CLK edge, and the
 first DVALID carries the code of a fully tracked sample.
 
-## 4. DAC layout
+## 4. Layout
+
+The DAC array, the sampler and the comparator are drawn, each by one script into `build/gds/`, and
+each has its own configuration of kind analog, which checks DRC and LVS, extracts the block and
+runs its bench on the extraction. The DAC is drawn with gdstk alone. The sampler and the comparator
+place each MOS device from the kit's PCell through the klayout module, one at a time, and draw
+their wiring with gdstk. The table gives the blocks, with the outline of each built GDS.
+
+| Block          | Script                     | Configuration          | Outline          | Area       |
+|----------------|----------------------------|------------------------|------------------|------------|
+| sar_cdac       | scripts/draw_cdac.py       | signoff/cdac.toml      | 170.1 x 146.2 um | 24866 um²  |
+| sar_sampler    | scripts/draw_sampler.py    | signoff/sampler.toml   | 23.6 x 52.3 um   | 1232 um²   |
+| sar_comparator | scripts/draw_comparator.py | signoff/comparator.toml | 21.0 x 10.0 um  | 210 um²    |
+
+Each block is extracted once by Magic at typical, with capacitance only and no wire resistance, and
+every corner simulates that one netlist. The kit's devices in it (the MIM units, the transistors and
+their junctions) follow the corner, but the wiring does not. At ss_cold the units grow by 9% and
+their wiring stays, so the seven gain units move against the load outside the units, most of
+which is wiring, by about 0.1% of full scale. The settling bench measures full scale at every
+corner on these extractions (section 8).
+
+### 4.1 DAC array
 
 The DAC array is drawn by `scripts/draw_cdac.py` with gdstk into `build/gds/sar_cdac.gds`. Side P
 lies above side N and mirrors it about a channel, which carries the TOPP and TOPN lines on
@@ -107,13 +130,14 @@ Each unit is a 1.95 um MIM on its own Metal5 plate, contacted by Vmim as the kit
 it. A TopMetal1 strap 1.9 um wide runs over each row of units, and a TopMetal2 spine over the third
 last column joins the straps. The bottom plate goes down through a via stack in the left Metal5 rim
 to one track for each group present in the row. The tracks of a row are spread evenly over the
-4.2 um below the strap and alternate between Metal2 and Metal3. A track ends at the rightmost unit
-it serves. The plate reaches 1.8 um below the MIM, to the centre line of the lowest track, and a
-tab in its left rim carries the stack down to that track. Every track runs under Metal5 because a
-track in the gap between rows couples to the TopMetal1 straps and adds to its group's weight. The
-tracks at the lower plate edge carry C0 or the largest groups of the row, and the smallest groups
-lie farthest from the strap. The tracks end on
-Metal4 trunks left of each side, where the bottom-plate ports are labelled. A substrate tap under
+band below the strap and alternate between Metal2 and Metal3. A track ends at the rightmost unit
+it serves. The plate body reaches 1.8 um below the MIM and covers the tracks, because a track in
+the gap between rows couples to the TopMetal1 straps and adds to its group's weight. In rows 4 to
+7, which carry the most groups, the lowest track lies half below the plate body, in that gap, and
+a tab in the left rim of the plate carries the stack down to it. That track carries MG or the
+largest group of the row, whose weight the coupling changes least, and the smallest groups lie
+farthest from the strap. The tracks end on Metal4 trunks left of each side, where the bottom-plate
+ports are labelled. A substrate tap under
 the channel ties the substrate to VSS.
 
 The main dimensions are given in the following table.
@@ -128,46 +152,56 @@ The main dimensions are given in the following table.
 | track pitch        | 0.52 um at least, Metal2 and Metal3 alternating      |
 | trunk pitch        | 1.50 um on Metal4                                    |
 
-The wiring capacitance of each bottom-plate net is the sum of its coupling capacitances in
-`build/extracted/sar_cdac.spice` (`signoff extract signoff/cdac.toml sar_cdac` at commit 45020b8),
-given here for side P next to the group's own units at tt (6.41 fF a unit). Side N is the same.
-Part of each figure is coupling to TOPP around the units, which the units' weights include.
+The wiring capacitance of each bottom-plate net is the sum of its coupling capacitances in the
+extracted array (`build/signoff/cdac/netlists/sar_cdac.spice`, written by `signoff run
+signoff/cdac.toml` in `make signoff` at commit 790049e), given here for side P next to the group's
+own units at tt (6.42 fF a unit). Side N is the same. Part of each figure is coupling to TOPP
+around the units, which the units' weights include.
 
 | Net | Group | Units at tt | Wiring | Of which to TOPP |
 |-----|-------|-------------|--------|------------------|
 | BP9 | MA    | 821 fF      | 248 fF | 48.5 fF          |
-| BP8 | MB    | 783 fF      | 313 fF | 46.0 fF          |
-| BPG | MG    | 39 fF       | 78 fF  | 2.38 fF          |
+| BP8 | MB    | 776 fF      | 314 fF | 45.6 fF          |
+| BPG | MG    | 45 fF       | 82 fF  | 2.76 fF          |
 | BP7 | C8    | 821 fF      | 285 fF | 48.5 fF          |
 | BP6 | C7    | 411 fF      | 167 fF | 24.2 fF          |
-| BP5 | C6    | 205 fF      | 151 fF | 12.6 fF          |
-| BP4 | C5    | 103 fF      | 104 fF | 6.30 fF          |
-| BP3 | C4    | 51 fF       | 70 fF  | 3.16 fF          |
+| BP5 | C6    | 205 fF      | 153 fF | 12.6 fF          |
+| BP4 | C5    | 103 fF      | 105 fF | 6.29 fF          |
+| BP3 | C4    | 51 fF       | 74 fF  | 3.16 fF          |
 | BP2 | C3    | 26 fF       | 60 fF  | 1.59 fF          |
 | BP1 | C2    | 13 fF       | 32 fF  | 0.79 fF          |
 | BP0 | C1    | 6.4 fF      | 18 fF  | 0.40 fF          |
 
 The coupling to TOPP is 0.377 to 0.379 fF a unit on MA, MB, C8 and C7 and 0.392 to 0.398 fF a unit
-on C6 to C1, which together carry 0.97 fF more than the large groups' share.
+on MG and C6 to C1.
 
 MG and the groups from C5 down keep more wiring than units, because their tracks and trunks must
 reach from the centre of the side to its left edge.
 
-The next table gives the figures of `signoff run signoff/cdac.toml` inside `make signoff` at commit
-45020b8 on the extracted array, with the schematics of the sampler (open) and the comparator (in reset) attached
-at a 0.5 V common mode. The load outside the units is the same on both sides.
+The next table gives the figures of the same run on the extracted array, with the extracted
+sampler (open) and the extracted comparator (in reset) attached at a 0.5 V common mode. The load
+outside the units is that of side P. Side N carries 0.025 fF less.
 
 | Corner  | C1 unit | Units per side | Outside load per side | TOPP to TOPN | Largest weight error |
 |---------|---------|----------------|-----------------------|--------------|----------------------|
-| tt      | 6.41 fF | 3275 fF        | 37.4 fF               | 0.46 fF      | 0.064 LSB            |
-| ss_cold | 6.98 fF | 3566 fF        | 37.3 fF               | 0.44 fF      | 0.059 LSB            |
-| ff_hot  | 5.84 fF | 2983 fF        | 37.1 fF               | 0.77 fF      | 0.070 LSB            |
+| tt      | 6.42 fF | 3275 fF        | 47.5 fF               | 0.52 fF      | 0.065 LSB            |
+| ss_cold | 6.99 fF | 3566 fF        | 47.5 fF               | 0.51 fF      | 0.059 LSB            |
+| ff_hot  | 5.85 fF | 2983 fF        | 47.1 fF               | 0.92 fF      | 0.071 LSB            |
 
 The unit matching is 0.47% (sigma over mean of 100 mismatch samples at tt, limit 0.6%). The
 extracted array holds no capacitance between TOPP and TOPN, so the coupling in the table comes from
-the sampler and the comparator. The topplate_load row adds it once more to the larger outside load,
-as the design review's finding R3 counts it, and gives 37.9 fF at ff_hot against 110 fF. The run
-took 22 s of wall time beside the varsar10 run.
+the sampler, the comparator and their devices. The topplate_load row adds it once more to the
+larger outside load, as the design review's finding R3 counts it, and gives at most 48.0 fF against
+110 fF. The outside load rose from 37.4 fF with the schematics of the sampler and the comparator to
+47.5 fF with their drawings, most of it the VSS shields between their two inputs (varsar10 design
+failures, section 47).
+
+The centroid row traces the built GDS as `scripts/plot_cdac.py` does (`scripts/trace_cdac.py`),
+checks the units of each port against the extracted netlist, and prints the largest distance of a
+group's centroid from the centre of its side over the groups of even count: 0 nm in that run, at
+most 1 nm allowed. The planted fault `tests/faults/cdac_stack_swap.patch` swaps the via stacks of
+one MA and one MB unit, which LVS does not see because it merges parallel units. In the same run
+the row read 26.6 nm on the patched copy (MA's centroid) and failed it, as it must.
 
 The first drawing ran eleven Metal2 tracks side by side under every row, and its bottom-plate nets
 carried 750 to 1100 fF of wiring each on the large groups, as much as their units. On the
@@ -179,6 +213,41 @@ The figure below shows the units of the drawn array by group. It is drawn by
 labelled trunk.
 
 ![sar_cdac units by group](doc/cdac_layout.png)
+
+### 4.2 Comparator
+
+`scripts/draw_comparator.py` draws sar_comparator into `build/gds/sar_comparator.gds`, mirrored
+about one horizontal axis. The input pair XMIP/XMIN forms one common-centroid group on the left:
+two rows of six fingers each, a dummy finger at both ends of a row and the four pair fingers in
+ABBA order between them, so that each input has two fingers in each row. A substrate guard ring
+surrounds the pair. DP and DN run between the rows on the axis side. The integrating MIMs XCP and
+XCN, the precharge and reset devices and the latch sit to the right, DP's side above the axis and
+DN's side below, with CCLK and both tails on the axis.
+
+TOPP and TOPN reach the pair by equal wiring. The inner gates of each row meet on a poly bridge and
+rise to a Metal4 line, the outer gates take a Metal2 line 1 um further out, and a VSS line and a
+VSS plane on Metal3 lie between the two. Outside the ring five Metal2 risers (VSS, INP, VSS, INN,
+VSS) join the lines of the two rows. The dummy fingers are off devices with gate and outer strip on
+the ring, so that the extraction gives every drain its own junction area (varsar10 design
+failures, sections 38 and 46). In the extraction INP and INN see 0.082 fF between them and
+6.9 fF each to VSS.
+
+![sar_comparator layout](doc/comparator_layout.png)
+
+### 4.3 Sampler
+
+`scripts/draw_sampler.py` draws sar_sampler into `build/gds/sar_sampler.gds`, its two bootstrapped
+sides mirrored about the clock devices on the axis. Each side keeps its switch row beside the axis,
+with the cross dummy next to the main switch that it mirrors, and its 296 fF boost capacitor XC1
+beyond the row, so that the gate node G joins the switch gates along the row with little wiring,
+because the boost falls as CB/(CB + C_G). TOPP and TOPN leave on the side that faces the DAC. Their
+straps run on Metal4 with a VSS line between them, and TOPN crosses to its side on Metal2 under a
+VSS plate on Metal3, which leaves 45 aF between the two plates in the extraction (varsar10 design
+failures, section 45). A substrate ring ties the block to VSS.
+
+![sar_sampler layout](doc/sampler_layout.png)
+
+The figures of the two blocks' own configurations are given in section 5.
 
 ## 5. Results
 
@@ -304,7 +373,8 @@ on average) with noise off, on twenty mismatch samples at every corner, and leav
 codes. Each sample also solves the nominal array at its corner (the kit's sections without
 mismatch) and prints the largest difference of a group weight from it in LSB (weight_spread_lsb),
 and fails when that is zero, because such a sample drew no mismatch. The DNL samples run with gain
-1.0, no droop and no comparator offset, which the AC solve does not give. The `levels` bench converts the sixteen levels on the transistors and then on the model with
+1.0, no droop and no comparator offset, which the AC solve does not give. The droop's share of the
+DNL is at most 0.0089 LSB (ff_hot), as the datasheet's section 6 works out. The `levels` bench converts the sixteen levels on the transistors and then on the model with
 noise off, and prints the worst code difference. The measurement code is `scripts/modelcheck.py`.
 
 ## 7. Logic flow
@@ -319,7 +389,7 @@ the following table.
 |-----------------------|-------------------------------------------------------------------------|
 | CLK                   | 31.25 ns                                                                |
 | CCLK                  | generated clock on the gate that makes it from CLK                      |
-| OUTP, OUTN            | 1.98 to 4.33 ns after the CCLK rise, the path from the CCLK pin through the comparator and SR latch (comparator bench of `make signoff` at commit 45020b8, ff_hot and ss_cold, schematic) |
+| OUTP, OUTN            | 2.11 to 4.61 ns after the CCLK rise, the path from the CCLK pin through the comparator and SR latch (comparator bench of `make signoff` at commit 790049e, ff_hot and ss_cold, extracted comparator) |
 | DP, DN                | valid 14 ns before the next CLK rise, the DAC settling window           |
 | RST_N, LP             | 6.25 ns after CLK                                                       |
 | loads                 | input capacitance of the core's buffers and driver inverters, 10 fF on DOUT and DVALID |
