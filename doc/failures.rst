@@ -1082,3 +1082,49 @@ Fix
    the 1 ohm. The copy of the stopped block runs then ran to the end with
    10 pF and with 100 pF, while 400 Newton iterations a time point in
    place of 200 (``itl4``) stopped it at the same time.
+
+49. Frame CPU up with the drawn sampler and comparator
+======================================================
+
+Seen
+   A copy of the tt levels deck of ``make signoff`` at commit 790049e,
+   timed by hand with ``/usr/bin/time`` on one thread, took 553.6 s of CPU
+   for its 17.75 frames, 31.2 s a frame, against 23.9 s on the schematic
+   sampler and comparator (README section 9) and the 20 s budget of the
+   architecture.
+
+Cause
+   The extractions of the sampler and the comparator replace a few
+   estimated wire loads with the coupling capacitances between their nets
+   and the junction areas of every device, which the solver carries at
+   each time point. Which part of the rise each block brings was not
+   measured.
+
+Fix
+   None yet; ``signoff/pending`` keeps the frame budget open. The 10 pF
+   on vdda of section 48 cut the same deck to 534.5 s, 30.1 s a frame.
+
+50. Fault build of the array lost a kit file to the comparator drawing
+======================================================================
+
+Seen
+   In ``bash .ci/run`` on a fresh clone of commit 414af26,
+   ``signoff/cdac.toml`` ended SIGNOFF FAIL: the planted fault
+   ``cdac_stack_swap`` counted as not caught, because its build, ``make
+   gds``, stopped in ``scripts/draw_comparator.py`` with
+   ``FileNotFoundError: /tmp/bondpad_code_pre.py`` while the kit's PCell
+   library loaded.
+
+Cause
+   The kit's library writes each PCell module to ``<temp>/<name>_pre.py``
+   and removes it once loaded, at the same path for every process.
+   ``make signoff`` runs the four configurations at once, and their fault
+   builds and rebuilds draw the sampler and the comparator, so two loads
+   overlapped and one removed the other's file.
+
+Fix
+   Each of the two drawing scripts points Python's temp folder at a folder
+   of its own before it loads the kit, and removes it at exit.
+   ``tests/test_draw_together.py`` puts a folder at the shared path, as
+   another drawing's file would stand there, and fails both scripts before
+   the change and passes them after it.

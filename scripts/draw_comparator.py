@@ -5,10 +5,13 @@
 """Draw build/gds/sar_comparator.gds, mirrored about the horizontal axis y = 0."""
 
 import argparse
+import atexit
 import math
 import os
 import pathlib
+import shutil
 import sys
+import tempfile
 
 import gdstk
 
@@ -93,6 +96,11 @@ class Kit:
 
     def __init__(self):
         sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+        # The kit's library writes each PCell module to <temp>/<name>_pre.py
+        # and removes it once loaded, so two drawings started at once removed
+        # each other's files. Each run loads the kit from a temp folder of its own.
+        tempfile.tempdir = tempfile.mkdtemp(prefix="draw_comparator-")
+        atexit.register(shutil.rmtree, tempfile.tempdir, True)
         import klayout.db
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
         self.layout = klayout.db.Layout()

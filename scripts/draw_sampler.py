@@ -5,12 +5,21 @@
 """Draw build/gds/sar_sampler.gds, two bootstrapped sides mirrored about the clock devices."""
 
 import argparse
+import atexit
 import os
 import pathlib
+import shutil
 import sys
+import tempfile
 
 KIT_PYTHON = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
+
+# The kit's library writes each PCell module to <temp>/<name>_pre.py and
+# removes it once loaded, so two drawings started at once removed each
+# other's files. Each run loads the kit from a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="draw_sampler-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db      # noqa: E402
 import sg13g2_pycell_lib     # noqa: E402,F401  registers the SG13_dev library
