@@ -166,17 +166,35 @@ def read_config(path):
     return rows
 
 
-def extracted_cells(folder, bench, where):
-    """Cells that a bench run simulated from their extracted layout."""
+# Names of the core's blocks in the source column, in the order they are named.
+BLOCK_NAMES = {"sar_sampler": "sampler", "sar_comparator": "comparator", "sar_cdac": "DAC",
+               "sar_drivers": "drivers"}
+
+
+def bench_cells(folder, bench, where):
+    """(extracted, schematic) cells of a bench run, from the headers of its cells.spice."""
     run = pathlib.Path(folder) / "spec" / bench / re.sub(r"[ =]+", "_", where)
     cells = run / "cells.spice"
     if not cells.is_file():
         raise SheetError(f"{cells}: no such file, so the netlist of bench {bench} is unknown")
-    return re.findall(r"^\* (\S+), extracted\b", cells.read_text(), flags=re.MULTILINE)
+    headers = re.findall(r"^\* (sar_\w+)(, extracted by \w+)?$", cells.read_text(),
+                         flags=re.MULTILINE)
+    extracted = [cell for cell, mark in headers if mark]
+    schematic = [cell for cell, mark in headers if not mark]
+    return extracted, schematic
+
+
+def block_list(cells):
+    """'sampler, comparator and DAC' for the cells, in the order of BLOCK_NAMES."""
+    order = list(BLOCK_NAMES)
+    names = [BLOCK_NAMES.get(cell, cell) for cell in
+             sorted(cells, key=lambda cell: (order.index(cell) if cell in order else len(order),
+                                             cell))]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def source(line, entries, folder, specs):
-    """What a row was simulated on: model, logic, schematic or extracted."""
+    """What a row was simulated on: model, logic, schematic or the extracted blocks."""
     if line.model:
         return "model"
     netlists = {netlist for _, _, _, netlist in entries}
@@ -193,10 +211,13 @@ def source(line, entries, folder, specs):
     if row is None:
         raise SheetError(f"{line.rows[0]}: no row of the configuration names its bench")
     bench = specs[row]["figure"].split(".")[0]
-    cells = extracted_cells(folder, bench, min(where for where, _, _, _ in entries))
-    if not cells:
+    extracted, schematic = bench_cells(folder, bench, min(where for where, _, _, _ in entries))
+    if not extracted:
         return "schematic"
-    return "schematic, extracted " + ", ".join(sorted(cells))
+    text = "extracted " + block_list(extracted)
+    if schematic:
+        text += ", schematic " + block_list(schematic)
+    return text
 
 
 # ------------------------------------------------------------------------------

@@ -84,9 +84,16 @@ def test_source_names_extracted_cells():
     values = datasheet.read_values(RUN / "spec" / "values.csv")
     line = Line("INL", "", ("levels_inl",))
     assert datasheet.source(line, values["levels_inl"], RUN, specs()) == \
-        "schematic, extracted sar_cdac"
+        "extracted DAC, schematic sampler"
     line = Line("Delay", "", ("comparator_delay",))
     assert datasheet.source(line, values["comparator_delay"], RUN, specs()) == "schematic"
+
+
+def test_source_names_blocks_in_order():
+    assert datasheet.block_list(["sar_cdac", "sar_comparator", "sar_sampler"]) == \
+        "sampler, comparator and DAC"
+    assert datasheet.block_list(["sar_drivers"]) == "drivers"
+    assert datasheet.block_list(["sar_nokit", "sar_cdac"]) == "DAC and sar_nokit"
 
 
 def test_source_of_logic_and_model_rows():
@@ -166,7 +173,8 @@ def test_sheet_is_filled(tmp_path):
     assert "bash .ci/run at commit 0000000" in text
 
     inl = row_of(text, "INL, transistors").split()
-    assert inl[-9:-4] == ["0.25", "0.5", "1", "LSB", "≤"]
+    assert inl[-10:-5] == ["0.25", "0.5", "1", "LSB", "≤"]
+    assert row_of(text, "INL, transistors").endswith("extracted DAC, schematic sampler")
     offset = row_of(text, "Offset, input-referred")
     assert "-4  " in offset and " 2  " in offset and " 8  " in offset
     assert row_of(text, "2 MS/s").split()[2:5] == ["4", "6", "10"]
