@@ -86,10 +86,12 @@ stress margin.
 3. Results
 ==========
 
-Every figure in this section comes from ``make crossings`` at commit 45020b8,
-which ended SIGNOFF PASS with all eleven rows met. The DAC is the extracted
-array of ``build/gds/sar_cdac.gds`` (plates over every track, six gain
-units), and every other block is simulated from its schematic.
+Every figure in this section comes from ``make crossings`` at commit
+5c96afc, which ended SIGNOFF PASS with all eleven rows met. The DAC, the
+sampler and the comparator are simulated from their extractions
+(``build/gds/sar_cdac.gds`` with seven gain units, ``sar_sampler.gds`` and
+``sar_comparator.gds``), and the drivers and sar_core from their
+schematics.
 
 The table gives the row figures. Settling figures are given at -40 C and
 85 C, in that order.
@@ -107,11 +109,11 @@ The table gives the row figures. Settling figures are given at -40 C and
      - ff_passive_wcs
    * - comparator_delay (comparator)
      - <= 12 ns
-     - 4.09
-     - 2.57
-     - 2.22
-     - 3.69
-     - 2.72
+     - 4.37
+     - 2.74
+     - 2.37
+     - 3.97
+     - 2.92
    * - decision_held (comparator)
      - 0
      - 0
@@ -121,65 +123,66 @@ The table gives the row figures. Settling figures are given at -40 C and
      - 0
    * - comparator_noise (comparator_noise, 85 C)
      - <= 450 uV rms
-     - 254
-     - 292
-     - 265
-     - 269
-     - 265
+     - 241
+     - 277
+     - 251
+     - 270
+     - 251
    * - sampler_sfdr (sampler)
      - >= 70 dB
-     - 81.7
-     - 90.5
-     - 116.3
-     - 78.6
-     - 116.5
+     - 81.1
+     - 90.4
+     - 123.2
+     - 78.2
+     - 115.3
    * - sampler_droop (sampler)
      - <= 0.25 LSB
-     - 0.024
-     - 0.126
-     - 0.018
-     - 0.025
-     - 0.113
+     - 0.027
+     - 0.111
+     - 0.030
+     - 0.033
+     - 0.095
    * - sampler_stress (sampler)
      - >= 0 V
-     - 0.0062
-     - 0.0062
-     - 0.0107
-     - 0.0058
-     - 0.0051
+     - 0.0160
+     - 0.0137
+     - 0.0204
+     - 0.0197
+     - 0.0153
    * - settling_error (settling), LSB
      - <= 0.25 LSB
-     - 4.2e-6, 7.0e-6
-     - 7.6e-6, 1.1e-5
-     - 5.3e-6, 5.4e-6
-     - 6.9e-6, 6.0e-6
-     - 5.3e-6, 5.4e-6
+     - 1.9e-6, 1.8e-6
+     - 1.2e-5, 1.4e-5
+     - 1.0e-6, 3.0e-6
+     - 7.2e-6, 5.1e-7
+     - 1.0e-6, 3.0e-6
    * - settling_fullscale_low and _high (settling), V
      - 0.99 to 1.01 V
-     - 1.0011, 1.0011
-     - 0.9989, 0.9990
-     - 1.0010, 1.0011
-     - 0.9990, 0.9990
-     - 1.0010, 1.0011
+     - 1.0002, 1.0002
+     - 0.9975, 0.9976
+     - 1.0002, 1.0002
+     - 0.9976, 0.9976
+     - 1.0002, 1.0002
    * - smpd_margin (settling), ns
      - >= 0.2 ns
-     - 0.68, 0.83
-     - 0.48, 0.61
-     - 0.36, 0.47
-     - 0.68, 0.83
-     - 0.36, 0.47
+     - 0.63, 0.78
+     - 0.46, 0.58
+     - 0.35, 0.46
+     - 0.64, 0.79
+     - 0.35, 0.46
    * - levels_inl (levels)
      - <= 2 LSB
-     - 0.288
+     - 0.493
      - not run
      - not run
      - not run
-     - 0.288
+     - 0.493
 
-The sixteen codes are 5 73 140 208 275 343 410 478 545 613 680 748 815 883
-950 1018 at both crossings. At 85 C, ff_cold_high and ff_passive_wcs differ
+The sixteen codes are 5 72 140 207 275 343 410 478 545 613 681 748 816 883
+951 1018 at both crossings. At 85 C, ff_cold_high and ff_passive_wcs differ
 only in the hbt corner, so their comparator_noise figures are the same run
-twice.
+twice, and the settling bench, which no kit resistor or HBT enters, gives
+the same figures at both.
 
 The same run prints further figures that no row judges. The table gives
 them.
@@ -195,37 +198,37 @@ them.
      - ss_passive_bcs
      - ff_passive_wcs
    * - energy a decision, fJ (comparator)
-     - 135
-     - 135
-     - 221
-     - 126
-     - 229
+     - 145
+     - 143
+     - 235
+     - 138
+     - 243
    * - kickback, uV (comparator)
-     - 5.5
-     - 7.4
-     - 7.6
-     - 6.8
-     - 8.1
+     - 6.1
+     - 7.3
+     - 8.0
+     - 6.7
+     - 7.9
    * - integration window at 85 C, ns (comparator_noise)
-     - 1.72
-     - 1.01
-     - 1.13
-     - 1.52
-     - 1.13
-   * - sampler power, uW (sampler)
-     - 0.26
-     - 0.28
-     - 0.42
-     - 0.24
-     - 0.45
+     - 1.87
+     - 1.11
+     - 1.22
+     - 1.66
+     - 1.22
+   * - tracking VGS of the main switch, share of VDDA (sampler)
+     - 0.917
+     - 0.892
+     - 0.920
+     - 0.908
+     - 0.913
 
 4. Close rows and operating points
 ==================================
 
 Every row holds at every crossing, and no block was changed for them. The
-sampler stress margin is the closest row, at 5.1 to 10.7 mV. The table gives
-the device that sets it at each crossing, from the comment line of the
-sampler post script in the same run.
+sampler stress margin is the closest row, at 13.7 to 20.4 mV. The table
+gives the devices that set it at each crossing, from the comment line of
+the sampler post script in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -236,32 +239,36 @@ sampler post script in the same run.
      - Worst gate pair
      - Worst drain to source
    * - ss_hot_low
-     - 1.1292 V
-     - XSN.XMGN, 1.1230 V
-     - XSN.XMGP, 1.4932 V
+     - 1.1300 V
+     - XSP.XMZP, 1.1140 V
+     - XSN.XMGP, 1.4733 V
    * - ff_hot_low
-     - 1.1189 V
-     - XSP.XMT, 1.1127 V
-     - XSP.XMGP, 1.3901 V
+     - 1.1191 V
+     - XSN.XMZP, 1.1054 V
+     - XSN.XMGP, 1.3595 V
    * - ff_cold_high
-     - 1.3711 V
-     - XSN.XMT, 1.3604 V
-     - XSN.XMGP, 1.5980 V
+     - 1.3717 V
+     - XSP.XMZP, 1.3513 V
+     - XSN.XMGP, 1.5624 V
    * - ss_passive_bcs
-     - 1.1423 V
-     - XSP.XMT, 1.1366 V
-     - XSN.XMGP, 1.5614 V
+     - 1.1440 V
+     - XSN.XMZP, 1.1243 V
+     - XSN.XMGP, 1.5512 V
    * - ff_passive_wcs
-     - 1.3617 V
-     - XSN.XMCP, 1.3566 V
-     - XSP.XMGP, 1.5055 V
+     - 1.3619 V
+     - XSN.XMZP, 1.3465 V
+     - XSN.XMGP, 1.4475 V
 
 The gate figure sets the margin at every crossing. The worst drain to source
-is 1.598 V on XMGP at ff_cold_high, 52 mV under the 1.65 V limit. The droop
-is largest at ff_hot_low (0.126 LSB), inside 0.25 LSB. The lowest SFDR is
-78.6 dB at ss_passive_bcs, where the slow switch meets the small array.
-Every deck of the run found its operating point without the transient
-fallback (no run log of the run reports one).
+is 1.562 V on XMGP at ff_cold_high, 88 mV under the 1.65 V limit. The droop
+is largest at ff_hot_low (0.111 LSB), inside 0.25 LSB. The lowest SFDR is
+78.2 dB at ss_passive_bcs, where the slow switch meets the small array. The
+full scale is lowest, 0.9975 V, at ff_hot_low and ss_passive_bcs, the two
+crossings with bcs capacitors, where the seven gain units are smallest
+against the wiring of the load outside the units. The sampler deck at
+ff_hot_low and ff_passive_wcs reached its operating point through ngspice's
+transient operating point after gmin and source stepping failed, and that
+step finished; no other run log of the run reports that fallback.
 
 5. Not run
 ==========
@@ -273,6 +280,6 @@ The following was not run:
 - the model benches at any crossing
 - mismatch samples at the crossings
 
-``make crossings`` took 21 min 28 s of wall time on two cores for the run of
-commit 45020b8, including the ``make all`` prerequisites, while ``make
-signoff``, ``make levels-mismatch`` and ``make timing-plot`` ran beside it.
+``make crossings`` took 16.6 min of wall time on two cores for the run of
+commit 5c96afc, from the first to the last file of its run folder, while a
+converter deck was timed by hand beside it.
