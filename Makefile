@@ -101,12 +101,17 @@ pytest: all
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run at once, because the sine bench alone sets the
-# length of the varsar10 run and leaves cores free for the others.
+# length of the varsar10 run and leaves cores free for the others. The other
+# configurations run at a lower priority, so that they take those free cores
+# and not the sine bench's.
+LEAD_CONFIG := signoff/varsar10.toml
+
 signoff: all
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & \
+	  priority=""; [ "$$config" = "$(LEAD_CONFIG)" ] || priority="nice -n 10"; \
+	  $$priority signoff run $$config > build/logs/signoff-$$name.log 2>&1 & \
 	  echo $$! > build/logs/signoff-$$name.pid; \
 	done; \
 	status=0; for config in $(CONFIGS); do \
@@ -116,7 +121,13 @@ signoff: all
 	  cat build/logs/signoff-$$name.log; \
 	done; exit $$status
 
-test: pytest signoff
+# The tests run while the sign-off does, for the same reason.
+test: all
+	@mkdir -p build/logs; \
+	$(MAKE) --no-print-directory signoff > build/logs/signoff.out 2>&1 & signoff=$$!; \
+	$(PYTHON) -m pytest -q tests; status=$$?; \
+	wait $$signoff || status=1; \
+	cat build/logs/signoff.out; exit $$status
 
 clean:
 	rm -rf build

@@ -50,7 +50,6 @@ VINN vinn_src 0 pwl(
 
 .control
 set num_threads=1
-set xtrtol=7
 save v(outp) v(cclk) v(xcore.topp) v(xcore.topn)
 tran 0.5n 8.875u 0 0.25n
 eprvcd dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 > codes.vcd

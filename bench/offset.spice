@@ -11,7 +11,6 @@ VINP vinp_src 0 0.5
 VINN vinn_src 0 0.5
 
 .control
-set xtrtol=7
 save v(outp)
 tran 0.5n 1.375u 0 0.25n
 eprvcd dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 > codes.vcd

@@ -15,10 +15,7 @@
 .option gmin=1e-12 itl4=200
 
 * ---- time-step control --------------------------------------------------------
-* The decks run at the sign-off reltol of 1e-4. ngspice lowers trtol from 7 to
-* 1 in a circuit with A devices, so each converter deck sets xtrtol=7 in its
-* .control section, which puts it back; the block runs hold no A device and
-* run at 7 already. That cut a frame from 30.1 s to 19.3 s of CPU with the same
-* sixteen codes at tt (varsar10 design failures, section 51). reltol 1e-3,
-* alone or with trtol 7, stopped the sine and power decks with "timestep too
-* small" while a decision resolved (section 25).
+* The decks run at the sign-off reltol of 1e-4 and ngspice's trtol of 1 for
+* circuits with A devices. reltol 1e-3, alone or with trtol put back to 7,
+* cut the CPU of a frame by 35 to 60%, but stopped the sine and power decks
+* with "timestep too small" while a decision resolved.

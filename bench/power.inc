@@ -10,7 +10,6 @@ VINN vinn_src 0 sin(0.5 {-apk} {fin} 0 0 0)
 .tran 0.5n {tstop} 0 0.25n
 
 .control
-set xtrtol=7
 save v(a_dvalid) i(vdda) i(vref) v(vdda) v(vref)
 run
 eprvcd dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 > codes.vcd

@@ -13,7 +13,6 @@ VINP vinp_src 0 sin(0.5 {apk} {fin} 0 0 0)
 VINN vinn_src 0 sin(0.5 {-apk} {fin} 0 0 0)
 
 .control
-set xtrtol=7
 save v(outp)
 tran 0.5n 32.875u 0 0.25n
 eprvcd dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 > codes.vcd

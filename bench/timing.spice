@@ -13,7 +13,6 @@ VINN vinn_src 0 0.35
 
 .control
 set num_threads=1
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk_pad) v(smp) v(xcore.smpd) v(cclk) v(xcore.topp) v(xcore.topn)

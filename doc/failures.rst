@@ -1129,25 +1129,30 @@ Fix
    another drawing's file would stand there, and fails both scripts before
    the change and passes them after it.
 
-51. Frame CPU over budget at trtol 1
-====================================
+51. Converter decks stopped at trtol 7
+=====================================
 
 Seen
    A converter frame took 30.1 s of CPU at tt with the drawn sampler and
    comparator (section 49), against the 20 s budget of the architecture.
+   With ``set xtrtol=7`` in the .control section of each converter deck, a
+   copy of the tt levels deck of section 49 took 343.3 s of CPU for its
+   17.75 frames, 19.3 s a frame, and gave the same sixteen codes as at
+   trtol 1 (4 72 140 207 275 342 410 478 545 613 681 748 816 884 951
+   1019). In ``bash .ci/run`` on a fresh clone of commit 1a74c1e, which
+   carried that setting, the sine and power decks then stopped at
+   439.5 ns and the power_lp deck at 14.94 us with "timestep too small",
+   and the run was ended there.
 
 Cause
    ngspice lowers trtol from 7 to 1 in a circuit that holds A devices, and
-   the converter decks hold the d_cosim logic and its bridges. The time
-   step then follows the truncation error seven times as closely as in the
-   block runs, which hold no A device and run at trtol 7. The settings that
-   section 25 tried with trtol 7 all had reltol 1e-3 as well, and trtol 7
-   alone at the sign-off reltol of 1e-4 had not been run on the drawn
-   array.
+   the converter decks hold the d_cosim logic and its bridges. At 7 the
+   time step follows the truncation error seven times as loosely, as in
+   the block runs, which hold no A device. What stopped the solver at
+   those times was not examined; section 25 had tried trtol 7 only with
+   reltol 1e-3, and saw the same class of stop.
 
 Fix
-   Each converter deck sets ``xtrtol=7`` in its .control section. The copy
-   of the tt levels deck of section 49 then took 343.3 s of CPU for its
-   17.75 frames, 19.3 s a frame, and gave the same sixteen codes as at
-   trtol 1 (4 72 140 207 275 342 410 478 545 613 681 748 816 884 951
-   1019).
+   The decks went back to trtol 1 (commit after 1a74c1e), with which the
+   CI run of commit 7b6447a ran every deck through. The frame stays at
+   30.1 s, and ``signoff/pending`` keeps the budget open.
