@@ -119,7 +119,9 @@ signoff: all
 	  wait $$(cat build/logs/signoff-$$name.pid) || status=1; \
 	  echo "== signoff run $$config"; \
 	  cat build/logs/signoff-$$name.log; \
-	done; exit $$status
+	done; \
+	echo "== signoff/pending: open items and parts not built yet"; \
+	cat signoff/pending || status=1; exit $$status
 
 # The tests run while the sign-off does, for the same reason.
 test: all

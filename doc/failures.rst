@@ -1081,7 +1081,13 @@ Fix
    include, puts 10 pF on vdda, the capacitance of the pin, 10 ps with
    the 1 ohm. The copy of the stopped block runs then ran to the end with
    10 pF and with 100 pF, while 400 Newton iterations a time point in
-   place of 200 (``itl4``) stopped it at the same time.
+   place of 200 (``itl4``) stopped it at the same time. Against ``make
+   signoff`` at commit 790049e, the CI run at commit b9a929f, with the
+   10 pF, gave the same figure on every row but two: model_sndr at ff_hot
+   went from 60.416 to 60.424 dB and power_2ms from 11.235 to 11.233 uW.
+   The block runs' droop at ff_hot went from -17.8 to -13.4 ppm a cycle,
+   and the planted fault was caught at every corner (model SNDR 31.21 to
+   31.27 dB).
 
 49. Frame CPU up with the drawn sampler and comparator
 ======================================================
@@ -1153,6 +1159,6 @@ Cause
    reltol 1e-3, and saw the same class of stop.
 
 Fix
-   The decks went back to trtol 1 (commit after 1a74c1e), with which the
-   CI run of commit 7b6447a ran every deck through. The frame stays at
-   30.1 s, and ``signoff/pending`` keeps the budget open.
+   The decks went back to trtol 1 at commit b9a929f, as at commit 7b6447a,
+   whose CI run ran every deck through. The frame stays at 30.1 s, and
+   ``signoff/pending`` keeps the budget open.

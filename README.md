@@ -84,10 +84,11 @@ A frame starts at the rising CLK edge of cycle 15 and lasts 16 cycles (500 ns), 
 | DAC moves                 | falling edge of cycles 5 to 13         |
 | DOUT updated, DVALID high | rising edge of cycle 15, for one cycle |
 
-Tracking lasts 5.5 cycles (172 ns) at 2 MS/s and 149.5 cycles in LP mode. SMPD falls 0.36 ns or
+Tracking lasts 5.5 cycles (172 ns) at 2 MS/s and 149.5 cycles in LP mode. SMPD falls 0.35 ns or
 more after both sampler gates are off (settling bench at every corner, sign-off run of section 5,
-extracted DAC). LP passes two flip-flops and changes the frame length only at a frame boundary. While RST_N is low, SMP and CCLK are low and
-the drivers hold their tracking state. After release SMP rises at the third rising CLK edge, and the
+extracted sampler, comparator and DAC). LP passes two flip-flops and changes the frame length only
+at a frame boundary. While RST_N is low, SMP and CCLK are low and the drivers hold their tracking
+state. After release SMP rises at the third rising CLK edge, and the
 first DVALID carries the code of a fully tracked sample.
 
 ## 4. Layout
@@ -251,73 +252,90 @@ The figures of the two blocks' own configurations are given in section 5.
 
 ## 5. Results
 
-Every figure in the table below comes from `signoff run signoff/varsar10.toml` inside `make signoff`
-on a fresh clone of commit 45020b8, which ended SIGNOFF PASS. Every transistor bench simulates the
-extracted DAC array of section 4 and the schematics of the other blocks, so the source column reads
-"extracted DAC". The model rows come from the model of section 6 with the parameters of block runs
-on the same netlists at the same corner and sample. The worst corner is given where a row runs at
-several.
+Every figure in the table below comes from `signoff run signoff/varsar10.toml` inside `bash .ci/run`
+on a fresh clone of commit b9a929f with an empty HOME, which ended SIGNOFF PASS. Every transistor
+bench simulates the extractions of the DAC array, the sampler and the comparator of section 4 and
+the schematic of the drivers, so the source column reads "extracted sampler, comparator and DAC,
+schematic drivers" for the converter benches and "extracted comparator" for the comparator benches.
+The model rows come from the model of section 6 with the parameters of block runs on the same
+netlists at the same corner and sample. The worst corner is given where a row runs at several.
 
-| Row                | Figure                                | Limit          | Result             | Worst corner      | Source        |
-|--------------------|---------------------------------------|----------------|--------------------|-------------------|---------------|
-| sine_sndr          | SNDR, -0.5 dBFS at 968.75 kHz         | >= 56 dB       | 61.04 dB           | tt                | extracted DAC |
-| levels_inl         | sixteen levels from best-fit line     | <= 2 LSB       | 0.537 LSB          | tt                | extracted DAC |
-| offset             | offset, ten mismatch samples          | within ±20 mV  | -8.8 to 12.7 mV    | tt, sample 10     | extracted DAC |
-| power_2ms          | VDDA + VREF power at 2 MS/s           | <= 40 uW       | 10.96 uW           | tt                | extracted DAC |
-| power_200k         | VDDA + VREF power at 200 kS/s         | <= 6 uW        | 1.25 uW            | tt                | extracted DAC |
-| sampler_sfdr       | held-sample SFDR                      | >= 70 dB       | 79.0 dB            | ss_cold           | extracted DAC |
-| comparator_delay   | decision at 1 mV overdrive            | <= 12 ns       | 4.06 ns            | ss_cold           | schematic     |
-| comparator_noise   | input noise at 85 C (.noise estimate) | <= 450 uV rms  | 280 uV rms         | ff_hot temp=85    | schematic     |
-| model_sndr         | SNDR, -0.5 dBFS at 999.3 kHz          | >= 56 dB       | 60.23 dB           | ff_hot            | model         |
-| model_dnl          | code density, twenty arrays a corner  | <= 0.6 LSB     | 0.433 LSB          | ff_hot, sample 17 | model         |
-| model_agreement    | sixteen levels, model against codes   | <= 1 LSB       | 1 LSB              | tt                | model         |
-| settling_error     | step-1 residue 14 ns after the move   | <= 0.25 LSB    | 1.4e-05 LSB        | ff_hot temp=85    | extracted DAC |
-| settling_fullscale | loaded full scale                     | 0.99 to 1.01 V | 0.9989 to 1.0011 V | ff_hot, ss_cold   | extracted DAC |
-| smpd_margin        | gain-unit release after the sampler   | >= 0.2 ns      | 0.37 ns            | ff_hot temp=-40   | extracted DAC |
-| sampler_droop      | droop over ten bit cycles             | <= 0.25 LSB    | 0.128 LSB          | ff_hot            | extracted DAC |
-| sampler_stress     | device voltage margin                 | >= 0 V         | 0.0067 V           | ff_hot            | extracted DAC |
-| decision_held      | decisions lost by the SR latch        | 0              | 0                  | every corner      | schematic     |
-| model_inl          | code density, twenty arrays a corner  | <= 1 LSB       | 0.312 LSB          | ff_hot, sample 6  | model         |
-| cosim_wrapper      | d_cosim wrapper errors                | 0              | 0                  | no corner         | logic         |
-| logic_bench        | failed checks of the logic bench      | 0              | 0                  | no corner         | logic         |
-| logic_reset        | unknown outputs after reset           | 0              | 0                  | no corner         | logic         |
-| flow_setup         | routed, slow and fast, 5% derate      | >= 0 ns        | 0.496 ns           | slow              | routed logic  |
-| flow_hold          | routed, slow and fast, 5% derate      | >= 0 ns        | 0.125 ns           | fast              | routed logic  |
-| flow_drc           | violations left by the router         | 0              | 0                  | no corner         | routed logic  |
+| Row                | Figure                                | Limit          | Result             | Worst corner      | Source                                                 |
+|--------------------|---------------------------------------|----------------|--------------------|-------------------|--------------------------------------------------------|
+| sine_sndr          | SNDR, -0.5 dBFS at 968.75 kHz         | >= 56 dB       | 59.98 dB           | tt                | extracted sampler, comparator and DAC, schematic drivers |
+| levels_inl         | sixteen levels from best-fit line     | <= 2 LSB       | 0.493 LSB          | ss_cold           | extracted sampler, comparator and DAC, schematic drivers |
+| offset             | offset, ten mismatch samples          | within ±20 mV  | -6.8 to 8.8 mV     | tt, sample 8      | extracted sampler, comparator and DAC, schematic drivers |
+| power_2ms          | VDDA + VREF power at 2 MS/s           | <= 40 uW       | 11.23 uW           | tt                | extracted sampler, comparator and DAC, schematic drivers |
+| power_200k         | VDDA + VREF power at 200 kS/s         | <= 6 uW        | 1.28 uW            | tt                | extracted sampler, comparator and DAC, schematic drivers |
+| sampler_sfdr       | held-sample SFDR                      | >= 70 dB       | 78.6 dB            | ss_cold           | extracted sampler, comparator and DAC, schematic drivers |
+| comparator_delay   | decision at 1 mV overdrive            | <= 12 ns       | 4.35 ns            | ss_cold           | extracted comparator                                   |
+| comparator_noise   | input noise at 85 C (.noise estimate) | <= 450 uV rms  | 265 uV rms         | ff_hot temp=85    | extracted comparator                                   |
+| model_sndr         | SNDR, -0.5 dBFS at 999.3 kHz          | >= 56 dB       | 60.42 dB           | ff_hot            | model                                                  |
+| model_dnl          | code density, twenty arrays a corner  | <= 0.6 LSB     | 0.386 LSB          | ff_hot, sample 17 | model                                                  |
+| model_agreement    | sixteen levels, model against codes   | <= 1 LSB       | 1 LSB              | every corner      | model                                                  |
+| settling_error     | step-1 residue 14 ns after the move   | <= 0.25 LSB    | 1.6e-05 LSB        | ff_hot temp=85    | extracted sampler, comparator and DAC, schematic drivers |
+| settling_fullscale | loaded full scale                     | 0.99 to 1.01 V | 0.9975 to 1.0002 V | ff_hot, ss_cold   | extracted sampler, comparator and DAC, schematic drivers |
+| smpd_margin        | gain-unit release after the sampler   | >= 0.2 ns      | 0.353 ns           | ff_hot temp=-40   | extracted sampler, comparator and DAC, schematic drivers |
+| sampler_droop      | droop over ten bit cycles             | <= 0.25 LSB    | 0.112 LSB          | ff_hot            | extracted sampler, comparator and DAC, schematic drivers |
+| sampler_stress     | device voltage margin                 | >= 0 V         | 0.0156 V           | ff_hot            | extracted sampler, comparator and DAC, schematic drivers |
+| decision_held      | decisions lost by the SR latch        | 0              | 0                  | every corner      | extracted comparator                                   |
+| model_inl          | code density, twenty arrays a corner  | <= 1 LSB       | 0.303 LSB          | ff_hot, sample 13 | model                                                  |
+| cosim_wrapper      | d_cosim wrapper errors                | 0              | 0                  | no corner         | logic                                                  |
+| logic_bench        | failed checks of the logic bench      | 0              | 0                  | no corner         | logic                                                  |
+| logic_reset        | unknown outputs after reset           | 0              | 0                  | no corner         | logic                                                  |
+| flow_setup         | routed, slow and fast, 5% derate      | >= 0 ns        | 0.502 ns           | slow              | routed logic                                           |
+| flow_hold          | routed, slow and fast, 5% derate      | >= 0 ns        | 0.126 ns           | fast              | routed logic                                           |
+| flow_drc           | violations left by the router         | 0              | 0                  | no corner         | routed logic                                           |
 
-The stretch rows printed 10.96 uW against 25 uW and a model SNDR of 60.23 dB against 59 dB, both
+The stretch rows printed 11.23 uW against 25 uW and a model SNDR of 60.42 dB against 59 dB, both
 met. All three planted faults of this configuration were caught in the same run. The comparator
-latch fault gave a decision time of 12.76 ns at ss_cold, the swapped C6 and C5 plates of
-`tests/faults/core_c6_c5_swapped.patch` gave a model SNDR of 31.18 to 31.23 dB at the three
-corners, and the logic fault failed 2712 checks of the logic bench.
+latch fault gave a decision time of 14.70 ns at ss_cold, the swapped C6 and C5 plates of
+`tests/faults/core_c6_c5_swapped.patch` gave a model SNDR of 31.21 to 31.27 dB at the three corners, and
+the logic fault failed 2712 checks of the logic bench.
 
-The drawn array has its own configuration, `signoff/cdac.toml`, which ended SIGNOFF PASS in the same
-`make signoff` with zero DRC errors, an LVS match and its layout fault caught. Its rows are given in
-the following table, all on the extracted array.
+The drawn blocks have their own configurations, which ended SIGNOFF PASS in the same run with zero
+DRC errors and an LVS match each. Their rows are given in the following table, all on the
+extractions; the planted faults of the DAC and the comparator were caught.
 
-| Row               | Figure                                      | Limit       | Result   | Worst corner |
-|-------------------|---------------------------------------------|-------------|----------|--------------|
-| unit_matching     | sigma over mean of the C1 unit, 100 samples | <= 0.6%     | 0.47%    | tt           |
-| topplate_load     | top-plate load outside the units            | <= 110 fF   | 37.9 fF  | ff_hot       |
-| topplate_coupling | TOPP to TOPN                                | <= 1 fF     | 0.77 fF  | ff_hot       |
-| weight_error      | largest systematic group weight error       | <= 0.25 LSB | 0.070 LSB | ff_hot      |
+| Configuration | Row               | Figure                                            | Limit       | Result              | Worst corner |
+|---------------|-------------------|---------------------------------------------------|-------------|---------------------|--------------|
+| cdac          | unit_matching     | sigma over mean of the C1 unit, 100 samples       | <= 0.6%     | 0.47%               | tt           |
+| cdac          | topplate_load     | top-plate load outside the units                  | <= 110 fF   | 48.0 fF             | ff_hot       |
+| cdac          | topplate_coupling | TOPP to TOPN                                      | <= 1 fF     | 0.92 fF             | ff_hot       |
+| cdac          | weight_error      | largest systematic group weight error             | <= 0.25 LSB | 0.071 LSB           | ff_hot       |
+| cdac          | centroid_offset   | group centroid from its side's centre, built GDS  | <= 1 nm     | 0 nm                | no corner    |
+| comparator    | comparator_delay  | decision at 1 mV overdrive                        | <= 12 ns    | 4.35 ns             | ss_cold      |
+| comparator    | comparator_offset | trip point with no mismatch, 0.47 and 0.625 V     | ±0.2 mV     | -0.026 to -0.044 mV | ff_hot       |
+| sampler       | sampler_sfdr      | held-sample SFDR into the extracted DAC           | >= 70 dB    | 78.6 dB             | ss_cold      |
+| sampler       | sampler_boost     | main switch's tracking VGS, share of VDDA         | >= 0.85     | 0.8965              | ff_hot       |
+| sampler       | sampler_droop     | droop over ten bit cycles                         | <= 0.25 LSB | 0.112 LSB           | ff_hot       |
+| sampler       | sampler_stress    | device voltage margin                             | >= 0 V      | 0.0092 V            | ff_hot       |
 
-The power at 2 MS/s splits into 4.098 uW from VDDA and 6.859 uW from VREF. The larger unit
-(1.95 um against 1.70 um) and the drawn bottom-plate wiring raised the VREF share from 3.54 uW on the
-first schematic, and the total from 7.43 uW to 10.96 uW, still under the 25 uW stretch row. The
-drivers were not resized, because the step-1 residue stays four decades under its limit. The
-sixteen levels print the lowest comparator common mode at the start of an evaluation (cm_low_v),
-0.493 V at every corner in this run.
+The comparator's latch fault gave 14.68 ns at ss_cold in its own configuration, and the DAC's
+stack swap a centroid distance of 26.6 nm. The sampler's stress margin is 9.2 mV at ff_hot in its
+own configuration and 15.6 mV in the converter configuration, from the same deck. In its own
+configuration signoff also extracts the kit cells of sar_core from their layouts, and the swing of
+the extracted clock buffer on SMP sets a lower oxide ceiling there (1.3529 V against 1.3621 V),
+while the worst gate pair stays near 1.345 V.
 
-The model and the transistors gave the same sixteen codes at ss_cold and ff_hot and differed by one
-code on two levels at tt (208 against 207 at -0.594 V and 343 against 342 at -0.33 V). The block runs of that run gave the model
-parameters in the following table (model bench, the .noise estimate for the comparator noise).
+The power at 2 MS/s splits into 4.354 uW from VDDA and 6.879 uW from VREF. The drivers were not
+resized, because the step-1 residue stays four decades under its limit. The sixteen levels print
+the lowest comparator common mode at the start of an evaluation (cm_low_v), 0.492 to 0.493 V in
+this run.
 
-| Corner  | Input gain | Comparator offset | Comparator noise (.noise estimate) | kT/C, both plates |
-|---------|------------|-------------------|------------------------------------|-------------------|
-| tt      | 0.98818    | -0.174 mV         | 239 uV rms                         | 50.0 uV rms       |
-| ss_cold | 0.98816    | 0.150 mV          | 189 uV rms                         | 42.3 uV rms       |
-| ff_hot  | 0.98818    | -0.171 mV         | 280 uV rms                         | 57.2 uV rms       |
+The model and the transistors differed by one code on one to three levels at each corner: 884
+against 883 at +0.726 V at tt, 681 against 680 at +0.33 V at ss_cold, and 274 against 275,
+545 against 546 and 1019 against 1020 at -0.462 V, +0.066 V and +0.99 V at ff_hot, the
+transistors' code first. The cause is the kickback of the CCLK edge, which the bottom plates turn
+into a difference that follows the code (varsar10 design failures, section 40). The block runs of
+that run gave the model parameters in the following table (model bench, the .noise estimate for
+the comparator noise).
+
+| Corner  | Input gain | Comparator offset | Comparator delay | Droop a cycle | Comparator noise | kT/C, both plates |
+|---------|------------|-------------------|------------------|---------------|------------------|-------------------|
+| tt      | 0.98625    | -0.020 mV         | 2.97 ns          | -4.8 ppm      | 227 uV rms       | 49.9 uV rms       |
+| ss_cold | 0.98622    | -0.004 mV         | 3.41 ns          | -4.1 ppm      | 179 uV rms       | 42.2 uV rms       |
+| ff_hot  | 0.98627    | -0.082 mV         | 2.47 ns          | -13.4 ppm     | 265 uV rms       | 57.1 uV rms       |
 
 The input gain is that of the held top-plate difference, which the group weights share, so full
 scale stays near 1.0 V. The figures below show the spectra of the 64 codes of the sine bench and of
@@ -327,8 +345,11 @@ the 8192 codes of the model bench at tt in that run, drawn by `scripts/plot_sine
 
 ![Spectrum of the model bench at tt](doc/model_spectrum.png)
 
-`signoff/pending` keeps one item, the CPU budget of a converter frame (section 9), which is no
-check of the sign-off.
+`signoff/pending` keeps the CPU budget of a converter frame (section 9), which is no check of the
+sign-off, and lists what is not built yet: the drivers and sar_core drawn, the macro with its LEF,
+and the redundant DAC with foreground calibration. It also keeps one tool item: signoff maps a
+probe of an inner net to its extracted name only for an instance written in the deck itself, so the
+sampler and settling decks name the extracted nets.
 
 ## 6. Model
 
@@ -374,7 +395,7 @@ codes. Each sample also solves the nominal array at its corner (the kit's sectio
 mismatch) and prints the largest difference of a group weight from it in LSB (weight_spread_lsb),
 and fails when that is zero, because such a sample drew no mismatch. The DNL samples run with gain
 1.0, no droop and no comparator offset, which the AC solve does not give. The droop's share of the
-DNL is at most 0.0089 LSB (ff_hot), as the datasheet's section 6 works out. The `levels` bench converts the sixteen levels on the transistors and then on the model with
+DNL is at most 0.0067 LSB (ff_hot), as the datasheet's section 6 works out. The `levels` bench converts the sixteen levels on the transistors and then on the model with
 noise off, and prints the worst code difference. The measurement code is `scripts/modelcheck.py`.
 
 ## 7. Logic flow
@@ -399,30 +420,30 @@ the same cells (`bench/core_io.inc`).
 
 ## 8. Corners, crossings and mismatch
 
-Full scale is set by the six gain units against the load outside the units, so it follows the
-cap corner only where the wiring, junction and gate parts of that load do not. The settling bench
-gives the loaded full scale of the drawn array in the following table (sign-off run of section 5,
-extracted DAC, other blocks schematic).
+Full scale is set by the seven gain units against the load outside the units, so it follows the
+cap corner only where the wiring, junction and gate parts of that load do not (section 4). The
+settling bench gives the loaded full scale in the following table (sign-off run of section 5,
+extracted sampler, comparator and DAC, schematic drivers).
 
 | Full scale       | Minimum           | Typical  | Maximum            |
 |------------------|-------------------|----------|--------------------|
-| loaded, -40/85 C | 0.9989 V (ff_hot) | 1.0001 V | 1.0011 V (ss_cold) |
+| loaded, -40/85 C | 0.9975 V (ff_hot) | 0.9990 V | 1.0002 V (ss_cold) |
 
 The top level of the sixteen sits 10 mV inside full scale, so an offset can clip it. The lowest
-comparator common mode at the start of an evaluation is 0.493 V in the levels bench at every
-corner in the same run (cm_low_v), and the comparator bench tests 0.47 V.
+comparator common mode at the start of an evaluation is 0.492 to 0.493 V in the levels bench in the
+same run (cm_low_v), and the comparator bench tests 0.47 V.
 
 The block benches also ran at five crossings of the supply, temperature and process ranges that
-the locked corners leave out (`make crossings`, commit 45020b8, extracted DAC with six gain units).
-Every row was met there. `doc/crossings.rst` holds the figures, of which the closest are a sampler
-stress margin of 5.1 mV (ff with wcs passives, 1.32 V, 85 C), an SFDR of 78.6 dB (ss with bcs
-passives), a droop of 0.126 LSB (ff, 1.08 V, 85 C) and a decision time of 4.09 ns (ss, 1.08 V,
-85 C).
+the locked corners leave out (`make crossings` at commit 5c96afc, extracted sampler, comparator and
+DAC, schematic drivers). Every row was met there. `doc/crossings.rst` holds the figures, of which
+the closest are a sampler stress margin of 13.7 mV (ff, 1.08 V, 85 C), an SFDR of 78.2 dB (ss with
+bcs passives), a droop of 0.111 LSB (ff, 1.08 V, 85 C), a full scale of 0.9975 V at both crossings
+with bcs capacitors and a decision time of 4.37 ns (ss, 1.08 V, 85 C).
 
 The sixteen levels ran on ten fixed-seed mismatch samples at tt (`make levels-mismatch`, commit
-45020b8, the present drawing with six gain units). The run took 38 min on three cores, beside
-`make signoff`, `make crossings` and `make timing-plot`, too long for CI, so its results are kept here. The table gives its
-figures.
+45020b8), on the schematic sampler and comparator, six gain units and the extracted DAC. That run
+waits for the drawn sar_core before it is made again. It took 38 min on three cores, too long for
+CI, so its results are kept here. The table gives its figures.
 
 | Figure                                       | Result                                                             |
 |----------------------------------------------|--------------------------------------------------------------------|
@@ -436,71 +457,77 @@ Sample 10 carries the largest offset, and its top level reaches code 1023.
 
 ## 9. Simulation time
 
-One whole-converter frame takes 23.9 s of CPU at tt on one thread: a copy of the levels deck of
-mismatch sample 4 with the decks' present options (gmin 1e-12, `itl4=200`) took 424 s of CPU for
-its 17.75 frames, timed by hand with `/usr/bin/time` on the deck of commit db3ab3a with gmin set to
-1e-12, as the decks of commit 45020b8 have it (varsar10 design failures, section 34). The architecture budgets 20 s, so the budget is not met, and
-`signoff/pending` lists it. The sine bench, which the configuration starts first, binds the
-sign-off run: in `make signoff` at commit 45020b8 it took 35.3 min of wall time for the reset and 65
-frames, while `make crossings`, `make levels-mismatch` and `make timing-plot` shared the eight cores
-with that run. The whole `make signoff` took 38.6 min there. The whole `bash .ci/run` on a fresh
-clone of commit 98f49ea with an empty HOME took 32.1 min (1923 s) and passed: the Python tests took
-35 s, `signoff/cdac.toml` 20 s beside the varsar10 run, and the sine bench, at 28.1 min of wall time
-(25.6 s a frame with the other benches on the cores), bound the rest. Its figures were those of
-`make signoff` at commit 45020b8. The table gives the wall time of
-each bench in that `make signoff` run, from the first to the last file of its run folders, with
-every corner and sample of a bench running at once where cores were free; the sharing makes each
-longer than in a run alone.
+One whole-converter frame takes 30.1 s of CPU at tt on one thread, against the 20 s that the
+architecture budgets, so the budget is not met and `signoff/pending` lists it. A copy of the tt
+levels deck of `make signoff` at commit 790049e, with the 10 pF on vdda that `bench/pads.inc` holds
+from commit 5c96afc on, took 534.5 s of CPU for its 17.75 frames, timed by hand with
+`/usr/bin/time` while `make crossings` ran on two other cores. The same deck without that
+capacitance took 553.6 s (31.2 s a frame), and the decks on the schematic sampler and comparator
+took 23.9 s a frame (varsar10 design failures, sections 34 and 49). With trtol put back to 7 the
+copy took 19.3 s a frame with the same codes, but the sine and power decks stopped at that setting
+in CI (section 51).
+
+The whole `bash .ci/run` on a fresh clone of commit b9a929f with an empty HOME took 42.6 min
+(2553 s) on eight cores and passed, over the 40 minutes that a CI run should take. `make test` runs the Python tests (59 s) beside the sign-off and the
+three block configurations at a lower priority than the converter's, and the sine bench, which the
+varsar10 configuration starts first, bound the run: its reset and 65 frames took 38.1 min of wall
+time, 35 s a frame against the 30.1 s of CPU a frame of the levels deck timed by hand. The sine
+deck's own CPU was not timed. The CI run at commit
+7b6447a, which ran the tests before the sign-off and all four configurations at one priority, took
+40.4 min, with 36 min for the sine bench. Only a shorter frame brings the run under 40 minutes. The table gives the wall time
+of each bench in that run, from the first to the last file of its run folders, with every corner
+and sample of a bench running at once where cores were free; the sharing makes each longer than in
+a run alone.
 
 | Bench            | Runs                             | Wall time |
 |------------------|----------------------------------|-----------|
-| sine             | tt                               | 35.3 min  |
-| levels           | 3 corners, transistors and model | 15.6 min  |
-| power_lp         | tt                               | 10.5 min  |
+| sine             | tt                               | 38.1 min  |
+| levels           | 3 corners, transistors and model | 14.9 min  |
+| power_lp         | tt                               | 11.2 min  |
 | comparator       | 3 corners                        | 8.9 min   |
-| power            | tt                               | 7.1 min   |
-| sampler          | 3 corners                        | 7.0 min   |
-| offset           | 10 samples                       | 6.1 min   |
-| model_dnl        | 60 (20 samples, 3 corners)       | 4.9 min   |
-| model            | 3 corners                        | 4.3 min   |
-| flow             | one                              | 1.2 min   |
+| sampler          | 3 corners                        | 6.5 min   |
+| model_dnl        | 60 (20 samples, 3 corners)       | 6.3 min   |
+| offset           | 10 samples                       | 6.0 min   |
+| power            | tt                               | 5.9 min   |
+| model            | 3 corners                        | 3.1 min   |
+| flow             | one                              | 1.3 min   |
 
-The planted faults took 155 s after the rows, most of it the block runs of the model fault at three
-corners. A model run itself is short, so the model benches are bound by their block runs. In runs
-by hand at commit 45020b8 (tt, one thread, beside other runs) the transient block runs with the
-noise deck took 81 s of CPU and the AC solve of a DNL sample 5.9 s, and at commit db3ab3a the model
-took 0.05 s for 8192 frames and 6.6 s for 1.16 million.
+The planted faults took 194 s after the rows, most of it the block runs of the model fault at
+three corners. A model run itself is short, so the model benches are bound by their block runs. In
+runs by hand at commit 45020b8 (tt, one thread, beside other runs) the transient block runs with
+the noise deck took 81 s of CPU and the AC solve of a DNL sample 5.9 s, and at commit db3ab3a the
+model took 0.05 s for 8192 frames and 6.6 s for 1.16 million.
 
 The converter decks and the block runs include `bench/options.inc`, whose `.option` line comes after
-the sign-off options in the deck that signoff writes and so replaces them. Three settings were tried to cut the
-CPU of a frame, and the table gives what they did. Each saving is from a five-frame copy of the sine
-deck at tt on the schematic DAC (commit ecb13ba, 35.9 s a frame), and each stop is from a CI or
-sine run on the drawn array.
+the sign-off options in the deck that signoff writes and so replaces them. The decks keep the
+sign-off reltol of 1e-4 and a 0.25 ns step limit, with 200 Newton iterations a time point
+(`itl4=200`) and gmin of 1e-12, each of which carried a deck through a stop (varsar10 design
+failures, sections 32 and 34). ngspice lowers trtol from 7 to 1 once a circuit holds XSPICE
+devices, and `xtrtol` puts it back; the block runs hold none and run at 7. The table gives the
+settings that were tried to cut the CPU of a frame. Each saving is from a five-frame copy of the
+sine deck at tt on the schematic DAC (commit ecb13ba, 35.9 s a frame), and each stop is from a CI
+or sine run on the drawn array.
 
-| Setting                         | CPU a frame | Result on the drawn array                            |
-|---------------------------------|-------------|------------------------------------------------------|
-| `set xtrtol=7`                  | 23.0 s      | not run alone                                        |
-| `reltol=1e-3`                   | 20.2 s      | sine deck stopped at 21.44 us (commit 064b43e)       |
-| both                            | 11.1 s      | sine and power decks stopped at 3.564 us (db0ced0)   |
-| `reltol=1e-3`, logic input band | not timed   | sine at 61.38 dB, then stopped at 3.439 us (d498d9c) |
+| Setting                         | CPU a frame | Result on the drawn array                               |
+|---------------------------------|-------------|---------------------------------------------------------|
+| `set xtrtol=7`                  | 23.0 s      | sine and power decks stopped at 439.5 ns (1a74c1e)      |
+| `reltol=1e-3`                   | 20.2 s      | sine deck stopped at 21.44 us (commit 064b43e)          |
+| both                            | 11.1 s      | sine and power decks stopped at 3.564 us (db0ced0)      |
+| `reltol=1e-3`, logic input band | not timed   | sine at 61.38 dB, then stopped at 3.439 us (d498d9c)    |
 
-ngspice lowers trtol from 7 to 1 once a circuit holds XSPICE devices, and `xtrtol` puts it back.
-Every stop came with "timestep too small" while a decision resolved, and moved with any small change
-of the settings (varsar10 design failures, section 25). The decks therefore keep the sign-off reltol
-of 1e-4 and the 0.25 ns step limit. The redrawn array stopped the sine deck once more at reltol
-1e-4, and 200 Newton iterations a time point (`itl4=200`) carried it through (varsar10 design
-failures, section 32). Mismatch sample 4 of the levels deck then stopped, and gmin of 1e-12 in place
-of 1e-15 carried it through with the same codes (section 34). The frame took 28.5 s in the CI run at
-commit 87b3730 and takes 23.9 s now, but the array changed between the two as well, so the saving
-is not put down to the settings.
+Every stop came with "timestep too small". The stops at reltol 1e-3 fell while a decision resolved
+(varsar10 design failures, section 25); where the stops at trtol 7 fell in the frame was not
+examined (section 51).
 
 ## 10. Use
 
 The project needs the `signoff` command, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
 Verilog, KLayout, Magic, Netgen, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, and the
-IHP SG13G2 PDK under `PDK_ROOT`. gdstk comes from the
-Python packages in `requirements.txt`. Only a `signoff run` that ends with SIGNOFF PASS is
-signed off. A run that ends SIGNOFF OPEN has open items, which `signoff/pending` lists.
+IHP SG13G2 PDK under `PDK_ROOT`, whose KLayout Python library draws the sampler's and the
+comparator's devices. gdstk comes from the Python packages in `requirements.txt`. Only a `signoff
+run` that ends with SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has open items, which
+`signoff/pending` lists. The configurations are `signoff/varsar10.toml` (the converter),
+`signoff/cdac.toml`, `signoff/sampler.toml` and `signoff/comparator.toml` (the drawn blocks).
 
 Run the whole converter at typical and print its codes and SNDR:
 
@@ -508,20 +535,22 @@ Run the whole converter at typical and print its codes and SNDR:
 make converter
 ```
 
-Build everything from source, run the tests and run `signoff run` on every configuration:
+Build everything from source, run the tests and run `signoff run` on every configuration, then
+print `signoff/pending`:
 
 ```
 make test
 ```
 
-`make tables` regenerates the sizing tables, `make cdac` the DAC netlist and `make gds` the DAC
-layout. `make model` builds the model bench, `make flow` runs the logic through the OpenROAD flow
+`make tables` regenerates the sizing tables, `make cdac` the DAC netlist and `make gds` the
+layouts of the DAC, the sampler and the comparator. `make layout-plots` draws the three layout
+pictures of this README and the datasheet from those layouts. `make model` builds the model bench, `make flow` runs the logic through the OpenROAD flow
 and prints its slack and violations, and `make timing-plot` draws the frame timing figure of the
 datasheet from a converter run. `make datasheet RUN="..."` fills the datasheet's tables from a
 finished `signoff run`.
 
 Run the block benches at the crossings of the supply, temperature and process ranges that the
-locked corners leave out, and the sixteen levels at the two worst of them (about 20 minutes on two
+locked corners leave out, and the sixteen levels at the two worst of them (about 17 minutes on two
 cores, not in CI):
 
 ```
