@@ -96,14 +96,15 @@ first DVALID carries the code of a fully tracked sample.
 The DAC array, the sampler and the comparator are drawn, each by one script into `build/gds/`, and
 each has its own configuration of kind analog, which checks DRC and LVS, extracts the block and
 runs its bench on the extraction. The DAC is drawn with gdstk alone. The sampler and the comparator
-place each MOS device from the kit's PCell through the klayout module, one at a time, and draw
-their wiring with gdstk. The table gives the blocks, with the outline of each built GDS.
+place each MOS device from the kit's PCell through the klayout module, one at a time; the sampler
+draws its wiring with the klayout module and the comparator with gdstk. The table gives the blocks,
+with the outline of each built GDS.
 
-| Block          | Script                     | Configuration          | Outline          | Area       |
-|----------------|----------------------------|------------------------|------------------|------------|
-| sar_cdac       | scripts/draw_cdac.py       | signoff/cdac.toml      | 170.1 x 146.2 um | 24866 um²  |
-| sar_sampler    | scripts/draw_sampler.py    | signoff/sampler.toml   | 23.6 x 52.3 um   | 1232 um²   |
-| sar_comparator | scripts/draw_comparator.py | signoff/comparator.toml | 21.0 x 10.0 um  | 210 um²    |
+| Block          | Script                     | Configuration           | Outline          | Area      |
+|----------------|----------------------------|-------------------------|------------------|-----------|
+| sar_cdac       | scripts/draw_cdac.py       | signoff/cdac.toml       | 170.1 x 146.2 um | 24866 um² |
+| sar_sampler    | scripts/draw_sampler.py    | signoff/sampler.toml    | 23.6 x 52.3 um   | 1232 um²  |
+| sar_comparator | scripts/draw_comparator.py | signoff/comparator.toml | 21.0 x 10.0 um   | 210 um²   |
 
 Each block is extracted once by Magic at typical, with capacitance only and no wire resistance, and
 every corner simulates that one netlist. The kit's devices in it (the MIM units, the transistors and
@@ -219,8 +220,9 @@ labelled trunk.
 
 `scripts/draw_comparator.py` draws sar_comparator into `build/gds/sar_comparator.gds`, mirrored
 about one horizontal axis. The input pair XMIP/XMIN forms one common-centroid group on the left:
-two rows of six fingers each, a dummy finger at both ends of a row and the four pair fingers in
-ABBA order between them, so that each input has two fingers in each row. A substrate guard ring
+two rows of six fingers each, a dummy finger at both ends of a row and the four pair fingers
+between them, in ABBA order in one row and BAAB in the other, so that each input has two fingers
+in each row. A substrate guard ring
 surrounds the pair. DP and DN run between the rows on the axis side. The integrating MIMs XCP and
 XCN, the precharge and reset devices and the latch sit to the right, DP's side above the axis and
 DN's side below, with CCLK and both tails on the axis.
