@@ -444,7 +444,7 @@ Fix
    budget, and signoff/pending lists it.
 
 26. Block-run weights of the VREF groups 1.6% low
-================================================
+=================================================
 
 Seen
    The first AC solve of the block runs (tt, extracted DAC, run by hand
@@ -488,7 +488,7 @@ Fix
    The ramp still fails loudly when an offset falls outside it.
 
 28. Stock flow wrote into its own folder
-=======================================
+========================================
 
 Seen
    Run as ``make -C $FLOW_HOME``, the final report step of the flow wrote a
@@ -1136,7 +1136,7 @@ Fix
    the change and passes them after it.
 
 51. Converter decks stopped at trtol 7
-=====================================
+======================================
 
 Seen
    A converter frame took 30.1 s of CPU at tt with the drawn sampler and
