@@ -226,9 +226,11 @@ them.
 ==================================
 
 Every row holds at every crossing, and no block was changed for them. The
-sampler stress margin is the closest row, at 13.7 to 20.4 mV. The table
-gives the devices that set it at each crossing, from the comment line of
-the sampler post script in the same run.
+sampler stress margin, the least margin of \|VGS\| and \|VGD\| to the oxide
+ceiling (the higher of VDDA and the SMP buffer's peak) and of \|VDS\| to
+1.65 V, is the closest row, at 13.7 to 20.4 mV. The table gives the devices
+that set it at each crossing, from the comment line of the sampler post
+script in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +262,9 @@ the sampler post script in the same run.
      - XSN.XMGP, 1.4475 V
 
 The gate figure sets the margin at every crossing. The worst drain to source
-is 1.562 V on XMGP at ff_cold_high, 88 mV under the 1.65 V limit. The droop
+is 1.562 V on XMGP at ff_cold_high, 88 mV under the 1.65 V limit. That limit
+is the project's own and lies above the kit's SOA value of 1.6 V and the
+1.5 V maximum drain-source voltage that its lv MOS models state. The droop
 is largest at ff_hot_low (0.111 LSB), inside 0.25 LSB. The lowest SFDR is
 78.2 dB at ss_passive_bcs, where the slow switch meets the small array. The
 full scale is lowest, 0.9975 V, at ff_hot_low and ss_passive_bcs, the two
@@ -269,6 +273,11 @@ against the wiring of the load outside the units. The sampler deck at
 ff_hot_low and ff_passive_wcs reached its operating point through ngspice's
 transient operating point after gmin and source stepping failed, and that
 step finished; no other run log of the run reports that fallback.
+
+Slow and cold at high supply (ss, 1.32 V, -40 C) is not among the five
+crossings, and the sampler stress row fails there with an input at 1.0 V,
+because XMGP's drain to source passes 1.65 V at the sampling edge. That case
+is not mended, and ``signoff/pending`` lists it.
 
 5. Not run
 ==========

@@ -16,7 +16,7 @@ and no requirement was eased. A second reading of the plan added findings C1
 and C2, and building the logic found C3. A reading of the first version's
 netlists, benches and a converter waveform added R11 to R13, and a reading of
 the updated plan added R14 to R20, and a review of the built specification
-added R21 to R28. "Covered by" names the bench or run that
+added R21 to R29. "Covered by" names the bench or run that
 exercises the fix, or says that the covering part is not built yet.
 
 2. Findings
@@ -282,3 +282,9 @@ The table lists every finding with its severity, the fix and its cover.
      - ``signoff/sampler.toml``, ``signoff/comparator.toml`` and every
        bench of ``signoff/varsar10.toml``; the drivers and sar_core are not
        drawn yet (``signoff/pending``)
+   * - R29
+     - XMGP passes 1.65 V, the project's bound above the kit's 1.5 V, at
+       ss, 1.32 V, -40 C with a 1.0 V input, which no crossing ran.
+     - serious
+     - Listed, not mended. The documents name the references.
+     - ``signoff/pending``

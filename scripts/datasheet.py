@@ -48,7 +48,8 @@ ELECTRICAL = [
          ("settling_fullscale_low", "settling_fullscale_high")),
     Line("Sampler SFDR", "held samples, -0.5 dBFS near Nyquist", ("sampler_sfdr",)),
     Line("Sampler droop", "ten bit cycles", ("sampler_droop",)),
-    Line("Sampler stress margin", "least margin of VGS, VGD, VDS", ("sampler_stress",)),
+    Line("Sampler stress margin", r"\|VGS\|, \|VGD\| to VDDA or SMP peak, \|VDS\| to 1.65 V",
+         ("sampler_stress",)),
     Line("Comparator decision time", "1 mV overdrive", ("comparator_delay",)),
     Line("Comparator noise", ".noise estimate, input-referred", ("comparator_noise",)),
     Line("Decisions lost by the SR latch", "both signs, two common modes", ("decision_held",)),
@@ -85,7 +86,8 @@ SAMPLER = [
     Line("Held-sample SFDR", "-0.5 dBFS near Nyquist, into the DAC", ("sampler_sfdr",)),
     Line("Tracking VGS of the main switch", "share of VDDA", ("sampler_boost",)),
     Line("Droop", "ten bit cycles", ("sampler_droop",)),
-    Line("Stress margin", "least margin of VGS, VGD, VDS", ("sampler_stress",)),
+    Line("Stress margin", r"\|VGS\|, \|VGD\| to VDDA or SMP peak, \|VDS\| to 1.65 V",
+         ("sampler_stress",)),
 ]
 
 

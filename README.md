@@ -262,32 +262,32 @@ schematic drivers" for the converter benches and "extracted comparator" for the 
 The model rows come from the model of section 6 with the parameters of block runs on the same
 netlists at the same corner and sample. The worst corner is given where a row runs at several.
 
-| Row                | Figure                                | Limit          | Result             | Worst corner      | Source                                                 |
-|--------------------|---------------------------------------|----------------|--------------------|-------------------|--------------------------------------------------------|
-| sine_sndr          | SNDR, -0.5 dBFS at 968.75 kHz         | >= 56 dB       | 59.98 dB           | tt                | extracted sampler, comparator and DAC, schematic drivers |
-| levels_inl         | sixteen levels from best-fit line     | <= 2 LSB       | 0.493 LSB          | ss_cold           | extracted sampler, comparator and DAC, schematic drivers |
-| offset             | offset, ten mismatch samples          | within ±20 mV  | -6.8 to 8.8 mV     | tt, sample 8      | extracted sampler, comparator and DAC, schematic drivers |
-| power_2ms          | VDDA + VREF power at 2 MS/s           | <= 40 uW       | 11.23 uW           | tt                | extracted sampler, comparator and DAC, schematic drivers |
-| power_200k         | VDDA + VREF power at 200 kS/s         | <= 6 uW        | 1.28 uW            | tt                | extracted sampler, comparator and DAC, schematic drivers |
-| sampler_sfdr       | held-sample SFDR                      | >= 70 dB       | 78.6 dB            | ss_cold           | extracted sampler, comparator and DAC, schematic drivers |
-| comparator_delay   | decision at 1 mV overdrive            | <= 12 ns       | 4.35 ns            | ss_cold           | extracted comparator                                   |
-| comparator_noise   | input noise at 85 C (.noise estimate) | <= 450 uV rms  | 265 uV rms         | ff_hot temp=85    | extracted comparator                                   |
-| model_sndr         | SNDR, -0.5 dBFS at 999.3 kHz          | >= 56 dB       | 60.42 dB           | ff_hot            | model                                                  |
-| model_dnl          | code density, twenty arrays a corner  | <= 0.6 LSB     | 0.386 LSB          | ff_hot, sample 17 | model                                                  |
-| model_agreement    | sixteen levels, model against codes   | <= 1 LSB       | 1 LSB              | every corner      | model                                                  |
-| settling_error     | step-1 residue 14 ns after the move   | <= 0.25 LSB    | 1.6e-05 LSB        | ff_hot temp=85    | extracted sampler, comparator and DAC, schematic drivers |
-| settling_fullscale | loaded full scale                     | 0.99 to 1.01 V | 0.9975 to 1.0002 V | ff_hot, ss_cold   | extracted sampler, comparator and DAC, schematic drivers |
-| smpd_margin        | gain-unit release after the sampler   | >= 0.2 ns      | 0.353 ns           | ff_hot temp=-40   | extracted sampler, comparator and DAC, schematic drivers |
-| sampler_droop      | droop over ten bit cycles             | <= 0.25 LSB    | 0.112 LSB          | ff_hot            | extracted sampler, comparator and DAC, schematic drivers |
-| sampler_stress     | device voltage margin                 | >= 0 V         | 0.0156 V           | ff_hot            | extracted sampler, comparator and DAC, schematic drivers |
-| decision_held      | decisions lost by the SR latch        | 0              | 0                  | every corner      | extracted comparator                                   |
-| model_inl          | code density, twenty arrays a corner  | <= 1 LSB       | 0.303 LSB          | ff_hot, sample 13 | model                                                  |
-| cosim_wrapper      | d_cosim wrapper errors                | 0              | 0                  | no corner         | logic                                                  |
-| logic_bench        | failed checks of the logic bench      | 0              | 0                  | no corner         | logic                                                  |
-| logic_reset        | unknown outputs after reset           | 0              | 0                  | no corner         | logic                                                  |
-| flow_setup         | routed, slow and fast, 5% derate      | >= 0 ns        | 0.502 ns           | slow              | routed logic                                           |
-| flow_hold          | routed, slow and fast, 5% derate      | >= 0 ns        | 0.126 ns           | fast              | routed logic                                           |
-| flow_drc           | violations left by the router         | 0              | 0                  | no corner         | routed logic                                           |
+| Row                | Figure                                                  | Limit          | Result             | Worst corner      | Source                                                   |
+|--------------------|---------------------------------------------------------|----------------|--------------------|-------------------|----------------------------------------------------------|
+| sine_sndr          | SNDR, -0.5 dBFS at 968.75 kHz                           | >= 56 dB       | 59.98 dB           | tt                | extracted sampler, comparator and DAC, schematic drivers |
+| levels_inl         | sixteen levels from best-fit line                       | <= 2 LSB       | 0.493 LSB          | ss_cold           | extracted sampler, comparator and DAC, schematic drivers |
+| offset             | offset, ten mismatch samples                            | within ±20 mV  | -6.8 to 8.8 mV     | tt, sample 8      | extracted sampler, comparator and DAC, schematic drivers |
+| power_2ms          | VDDA + VREF power at 2 MS/s                             | <= 40 uW       | 11.23 uW           | tt                | extracted sampler, comparator and DAC, schematic drivers |
+| power_200k         | VDDA + VREF power at 200 kS/s                           | <= 6 uW        | 1.28 uW            | tt                | extracted sampler, comparator and DAC, schematic drivers |
+| sampler_sfdr       | held-sample SFDR                                        | >= 70 dB       | 78.6 dB            | ss_cold           | extracted sampler, comparator and DAC, schematic drivers |
+| comparator_delay   | decision at 1 mV overdrive                              | <= 12 ns       | 4.35 ns            | ss_cold           | extracted comparator                                     |
+| comparator_noise   | input noise at 85 C (.noise estimate)                   | <= 450 uV rms  | 265 uV rms         | ff_hot temp=85    | extracted comparator                                     |
+| model_sndr         | SNDR, -0.5 dBFS at 999.3 kHz                            | >= 56 dB       | 60.42 dB           | ff_hot            | model                                                    |
+| model_dnl          | code density, twenty arrays a corner                    | <= 0.6 LSB     | 0.386 LSB          | ff_hot, sample 17 | model                                                    |
+| model_agreement    | sixteen levels, model against codes                     | <= 1 LSB       | 1 LSB              | every corner      | model                                                    |
+| settling_error     | step-1 residue 14 ns after the move                     | <= 0.25 LSB    | 1.6e-05 LSB        | ff_hot temp=85    | extracted sampler, comparator and DAC, schematic drivers |
+| settling_fullscale | loaded full scale                                       | 0.99 to 1.01 V | 0.9975 to 1.0002 V | ff_hot, ss_cold   | extracted sampler, comparator and DAC, schematic drivers |
+| smpd_margin        | gain-unit release after the sampler                     | >= 0.2 ns      | 0.353 ns           | ff_hot temp=-40   | extracted sampler, comparator and DAC, schematic drivers |
+| sampler_droop      | droop over ten bit cycles                               | <= 0.25 LSB    | 0.112 LSB          | ff_hot            | extracted sampler, comparator and DAC, schematic drivers |
+| sampler_stress     | \|VGS\|, \|VGD\| to VDDA or SMP peak, \|VDS\| to 1.65 V | >= 0 V         | 0.0156 V           | ff_hot            | extracted sampler, comparator and DAC, schematic drivers |
+| decision_held      | decisions lost by the SR latch                          | 0              | 0                  | every corner      | extracted comparator                                     |
+| model_inl          | code density, twenty arrays a corner                    | <= 1 LSB       | 0.303 LSB          | ff_hot, sample 13 | model                                                    |
+| cosim_wrapper      | d_cosim wrapper errors                                  | 0              | 0                  | no corner         | logic                                                    |
+| logic_bench        | failed checks of the logic bench                        | 0              | 0                  | no corner         | logic                                                    |
+| logic_reset        | unknown outputs after reset                             | 0              | 0                  | no corner         | logic                                                    |
+| flow_setup         | routed, slow and fast, 5% derate                        | >= 0 ns        | 0.502 ns           | slow              | routed logic                                             |
+| flow_hold          | routed, slow and fast, 5% derate                        | >= 0 ns        | 0.126 ns           | fast              | routed logic                                             |
+| flow_drc           | violations left by the router                           | 0              | 0                  | no corner         | routed logic                                             |
 
 The stretch rows printed 11.23 uW against 25 uW and a model SNDR of 60.42 dB against 59 dB, both
 met. All three planted faults of this configuration were caught in the same run. The comparator
@@ -299,26 +299,29 @@ The drawn blocks have their own configurations, which ended SIGNOFF PASS in the 
 DRC errors and an LVS match each. Their rows are given in the following table, all on the
 extractions; the planted faults of the DAC and the comparator were caught.
 
-| Configuration | Row               | Figure                                            | Limit       | Result              | Worst corner |
-|---------------|-------------------|---------------------------------------------------|-------------|---------------------|--------------|
-| cdac          | unit_matching     | sigma over mean of the C1 unit, 100 samples       | <= 0.6%     | 0.47%               | tt           |
-| cdac          | topplate_load     | top-plate load outside the units                  | <= 110 fF   | 48.0 fF             | ff_hot       |
-| cdac          | topplate_coupling | TOPP to TOPN                                      | <= 1 fF     | 0.92 fF             | ff_hot       |
-| cdac          | weight_error      | largest systematic group weight error             | <= 0.25 LSB | 0.071 LSB           | ff_hot       |
-| cdac          | centroid_offset   | group centroid from its side's centre, built GDS  | <= 1 nm     | 0 nm                | no corner    |
-| comparator    | comparator_delay  | decision at 1 mV overdrive                        | <= 12 ns    | 4.35 ns             | ss_cold      |
-| comparator    | comparator_offset | trip point with no mismatch, 0.47 and 0.625 V     | ±0.2 mV     | -0.026 to -0.044 mV | ff_hot       |
-| sampler       | sampler_sfdr      | held-sample SFDR into the extracted DAC           | >= 70 dB    | 78.6 dB             | ss_cold      |
-| sampler       | sampler_boost     | main switch's tracking VGS, share of VDDA         | >= 0.85     | 0.8965              | ff_hot       |
-| sampler       | sampler_droop     | droop over ten bit cycles                         | <= 0.25 LSB | 0.112 LSB           | ff_hot       |
-| sampler       | sampler_stress    | device voltage margin                             | >= 0 V      | 0.0092 V            | ff_hot       |
+| Configuration | Row               | Figure                                                  | Limit       | Result              | Worst corner |
+|---------------|-------------------|---------------------------------------------------------|-------------|---------------------|--------------|
+| cdac          | unit_matching     | sigma over mean of the C1 unit, 100 samples             | <= 0.6%     | 0.47%               | tt           |
+| cdac          | topplate_load     | top-plate load outside the units                        | <= 110 fF   | 48.0 fF             | ff_hot       |
+| cdac          | topplate_coupling | TOPP to TOPN                                            | <= 1 fF     | 0.92 fF             | ff_hot       |
+| cdac          | weight_error      | largest systematic group weight error                   | <= 0.25 LSB | 0.071 LSB           | ff_hot       |
+| cdac          | centroid_offset   | group centroid from its side's centre, built GDS        | <= 1 nm     | 0 nm                | no corner    |
+| comparator    | comparator_delay  | decision at 1 mV overdrive                              | <= 12 ns    | 4.35 ns             | ss_cold      |
+| comparator    | comparator_offset | trip point with no mismatch, 0.47 and 0.625 V           | ±0.2 mV     | -0.026 to -0.044 mV | ff_hot       |
+| sampler       | sampler_sfdr      | held-sample SFDR into the extracted DAC                 | >= 70 dB    | 78.6 dB             | ss_cold      |
+| sampler       | sampler_boost     | main switch's tracking VGS, share of VDDA               | >= 0.85     | 0.8965              | ff_hot       |
+| sampler       | sampler_droop     | droop over ten bit cycles                               | <= 0.25 LSB | 0.112 LSB           | ff_hot       |
+| sampler       | sampler_stress    | \|VGS\|, \|VGD\| to VDDA or SMP peak, \|VDS\| to 1.65 V | >= 0 V      | 0.0092 V            | ff_hot       |
 
-The comparator's latch fault gave 14.68 ns at ss_cold in its own configuration, and the DAC's
-stack swap a centroid distance of 26.6 nm. The sampler's stress margin is 9.2 mV at ff_hot in its
-own configuration and 15.6 mV in the converter configuration, from the same deck. In its own
+The comparator's latch fault gave 14.68 ns at ss_cold in its own configuration, and the DAC's stack
+swap a centroid distance of 26.6 nm. The sampler's stress margin is 9.2 mV at ff_hot in its own
+configuration and 15.6 mV in the converter configuration, from the same deck. In its own
 configuration signoff also extracts the kit cells of sar_core from their layouts, and the swing of
 the extracted clock buffer on SMP sets a lower oxide ceiling there (1.3529 V against 1.3621 V),
-while the worst gate pair stays near 1.345 V.
+while the worst gate pair stays near 1.345 V. The 1.65 V bound on |VDS| is the project's own limit,
+above the kit's SOA value of 1.6 V and the 1.5 V maximum drain-source voltage that its lv MOS models
+state. The drain-source voltage of the gate pull-down cascode XMGP passes 1.5 V at the sampling edge
+(1.562 V at ff, 1.32 V, -40 C in `make crossings` at commit 5c96afc, extracted sampler).
 
 The power at 2 MS/s splits into 4.354 uW from VDDA and 6.879 uW from VREF. The drivers were not
 resized, because the step-1 residue stays four decades under its limit. The sixteen levels print
@@ -435,12 +438,15 @@ The top level of the sixteen sits 10 mV inside full scale, so an offset can clip
 comparator common mode at the start of an evaluation is 0.492 to 0.493 V in the levels bench in the
 same run (cm_low_v), and the comparator bench tests 0.47 V.
 
-The block benches also ran at five crossings of the supply, temperature and process ranges that
-the locked corners leave out (`make crossings` at commit 5c96afc, extracted sampler, comparator and
-DAC, schematic drivers). Every row was met there. `doc/crossings.rst` holds the figures, of which
-the closest are a sampler stress margin of 13.7 mV (ff, 1.08 V, 85 C), an SFDR of 78.2 dB (ss with
-bcs passives), a droop of 0.111 LSB (ff, 1.08 V, 85 C), a full scale of 0.9975 V at both crossings
-with bcs capacitors and a decision time of 4.37 ns (ss, 1.08 V, 85 C).
+The block benches also ran at five crossings of the supply, temperature and process ranges that the
+locked corners leave out (`make crossings` at commit 5c96afc, extracted sampler, comparator and DAC,
+schematic drivers). Every row was met there. `doc/crossings.rst` holds the figures, of which the
+closest are a sampler stress margin of 13.7 mV (ff, 1.08 V, 85 C), an SFDR of 78.2 dB (ss with bcs
+passives), a droop of 0.111 LSB (ff, 1.08 V, 85 C), a full scale of 0.9975 V at both crossings with
+bcs capacitors and a decision time of 4.37 ns (ss, 1.08 V, 85 C). Slow and cold at high supply (ss,
+1.32 V, -40 C) was not among the five crossings, and the sampler stress row fails there with an
+input at 1.0 V, because XMGP's |VDS| passes 1.65 V at the sampling edge. That case is not mended,
+and `signoff/pending` lists it.
 
 The sixteen levels ran on ten fixed-seed mismatch samples at tt (`make levels-mismatch`, commit
 45020b8), on the schematic sampler and comparator, six gain units and the extracted DAC. That run
