@@ -1162,3 +1162,22 @@ Fix
    The decks went back to trtol 1 at commit b9a929f, as at commit 7b6447a,
    whose CI run ran every deck through. The frame stays at 30.1 s, and
    ``signoff/pending`` keeps the budget open.
+
+52. Gate pull-down cascode over 1.65 V at slow, cold, high supply
+=================================================================
+
+Seen
+   The sampler stress row fails at ss, 1.32 V, -40 C with an input at the
+   top of its range (1.0 V), where the drain to source of XMGP passes
+   1.65 V at the sampling edge. No project bench runs that case. The
+   crossings take fast and cold at high supply as the stress case, and the
+   sampler bench's sine peaks at 0.972 V a side.
+
+Cause
+   At the sampling edge XMGN pulls NG down faster than XMGP discharges the
+   boosted gate G, as in section 8, and the peak of G rises with the input
+   and the supply.
+
+Fix
+   None in the circuit yet. ``signoff/pending`` lists the case, and the
+   datasheet, the README and the crossings record state it.
