@@ -127,7 +127,7 @@ Fix
 ===================================================
 
 Seen
-   |VDS| of XMGP reached 1.70 V at hold start (sampler bench).
+   \|VDS\| of XMGP reached 1.70 V at hold start (sampler bench).
 
 Cause
    Node NG collapsed under XMGN while the gate was still high, because the
